@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan of danpi was read by reviewers who had no part in it, working concrete cases by hand and with a behavioural model of the loop. The plan was fixed for each finding, and no requirement was eased. A second reading of the plan and the specification added cases 12 to 15. The table keeps each failing case with the test or run that now covers it. Where that test is not built yet, the case stands in ``signoff/pending`` under the key given.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Read the other way round (d = 1 when IP > IN), the loop is positive feedback. At +0.9 V and tt the state runs away and the code is 0 instead of 223.1.
+     - serious
+     - d = 1 answers V(IN) > V(IP), so IN is the non-inverting input.
+     - The comparator bench prints ``sign_up`` and ``sign_down`` from inputs 1 mV either side of the offset, so a swapped pair reads 0. The power bench runs the modulator closed loop for 42 cycles and prints ``loop_state_max_mv``, which stays near one share (about 1.2 mV) only with the right sign.
+   * - 2
+     - With the comparator fired on clk's rising edge, ph2d can still be high for 3 ns at slow. A decision that changes d then swaps the rails before the share ends, and 0.5 fC lost per event fails convert_neg.
+     - serious
+     - The comparator is clocked by ph1, which follows the fall of ph2d. d, first and rst_int are latched in danpi_clkgen while ph1 is high.
+     - The integrator bench prints ``select_margin_ns``, the shortest time from the fall of ph2d to a change of any latched select. The conversion decks do not print it yet (key ``review-select-margin-conversion``).
+   * - 3
+     - At fast and +0.9 V the negative bottom plate falls by 1.1 V. With a top path no stronger than the input path its top plate reaches about -0.55 V, and the off ph2 switch drains IN during the decision.
+     - serious
+     - Top switches close and open first. The top path has at most 1/12 of the bottom path's resistance, or the bottom edge is slowed to 12 time constants (case 14). ph2 is a T-switch held at VSS in phase 1.
+     - The integrator bench prints ``top_min_p_v`` and ``top_min_n_v`` at ±0.9 V and the high input common mode over both decisions, held to -0.2 V by a goal of the project's own configuration.
+   * - 4
+     - Measured across Cs, a 2 % charge loss moves the settled value by only 0.002 %. The 1 mV band equals the default reltol times the signal, and the default chgtol is 40 % of one share.
+     - serious
+     - settle_ns is taken on V(IP) - V(IN) against a share ten times longer, with reltol at most 1e-5 and chgtol at most 1e-18 in that deck. Conversion codes must not move at ten times tighter tolerance.
+     - Unit tests of ``danpi.settle`` (an exponential reads 6.9 time constants, a planted 2 % loss is caught, a garbled waveform fails). The second run of the integrator deck at looser tolerance and the tolerance check of the conversion decks are not built yet (key ``review-tolerance-runs``).
+   * - 5
+     - After an 8 % overload the state is -64 mV. A 1 kOhm reset switch leaves enough for the next -0.45 V conversion to read 84 (+1.7 %). A conversion after power-up or after rst_n mid-conversion starts from any charge, and a false valid can follow the release.
+     - serious
+     - rst_n asserts rst_int asynchronously. The integrator is reset in phase 2 of cycle 0 and in phase 1 of cycle 1, clearing 64 mV to 0.2 mV at slow. rst_n is released through a two-flop synchroniser and valid waits for a whole conversion.
+     - The integrator bench prints ``reset_residue_mv`` from a 64 mV start. The conversion decks release rst_n in the middle of a cycle. The conversion from charged integrator nodes, the logic bench and the model's overload run are not built yet (key ``review-reset-cases``).
+   * - 6
+     - rst_int and first changing in the tail of phase 2 let the idle share end on the rails of the cycle-1 decision, which raises the worst sweep error at tt from 0.86 to 1.11 codes.
+     - minor
+     - The same ph1 latches as finding 2.
+     - Two conversions back to back in one deck are not built yet (key ``review-back-to-back``).
+   * - 7
+     - Off switches leak the held state at fast and 85 C. A conductance of about 1.3 µS per node (1 % a cycle) moves +0.9 V at fast from 214 to 213, and A0 from one share does not show it.
+     - serious above about 40 nA a node
+     - A0 is measured over whole cycles, at least 900 at every corner, and the model takes that A0.
+     - The integrator bench prints ``a0_cycles_hicm`` and ``a0_cycles_locm`` at every corner, measured with the reference active as in case 12.
+   * - 8
+     - length read live: switching to 256 at cycle 600 of a 1024-cycle conversion reports 127 where 159 is right, and flags it valid.
+     - minor
+     - length is synchronised and captured once per conversion in cycle 0.
+     - The decimator captures length in cycle 0. The logic bench that changes length mid-conversion is not built yet (key ``logic``).
+   * - 9
+     - Ten transistor conversions and faults on conversion rows put CI at about 36 minutes against 30.
+     - serious
+     - Circuit faults aim only at short rows, a 16-cycle slice is timed first, no .tran step limit below 0.2 ns, each bench's time limit is twice its measured run, and the 20 MHz pair can move to a make target.
+     - The CPU table in the README, from the timed CI run it names.
+   * - 10
+     - An offset of ±1 mV is not enough once the other errors are added: at tt, -0.45 V and A0 = 1150, +0.9 mV gives 81 against 79.69 (+0.52 %).
+     - minor
+     - Total systematic offset ±0.8 mV: ±0.5 mV on the schematic and ±0.3 mV for the layout.
+     - The comparator bench prints the nominal ``offset_mv`` at three corners. The extracted comparator is not drawn yet (key ``layout``).
+   * - 11
+     - At 1.08 V, A0 = 1150 and 0.5 mV rms noise the 59 dB stretch has no margin.
+     - minor
+     - Noise budget 0.4 mV rms, A0 975 to 1075.
+     - The model bench at slow with two seeds is not built yet (key ``model``).
+   * - 12
+     - A0 measured with the reference idled by the joined bottom plates leaves IP and IN near 0 V whatever the input common mode. At fast, 85 C and common mode VDDA/2 + 0.1 V the nodes really sit near -0.1 V, where the off switches leak about 12 times more, so an A0 of 900 may really be about 390. Holding first high also resets the integrator every phase 1.
+     - serious
+     - Leakage is measured with the reference active, as the decay of the difference between two starting states under the same d sequence, at input common mode VDDA/2 ± 0.1 V.
+     - The integrator bench's ``a0_cycles_hicm`` and ``a0_cycles_locm``. Conversions at both common-mode limits are not built yet (key ``review-common-mode-conversions``).
+   * - 13
+     - The extracted comparator is bound on two figures and the drawn core is the comparator with the integrator's switches and capacitors. Cells checked apart pass even when the core swaps IP and IN between them, which makes the drawn loop positive feedback.
+     - serious
+     - An analog configuration for the assembled core, with DRC, LVS and an extracted loop-polarity check, and decision times, offset sigma and settling held on extracted netlists.
+     - Not built yet: nothing is drawn (key ``layout``).
+   * - 14
+     - A top path at a quarter of the bottom path's resistance puts a fifth of a 1.21 V bottom-plate step on the top plate: -0.24 V at VDDA = 1.32 V, common mode 0.76 V and +0.9 V, on top of the -0.1 V the node already sits at.
+     - serious
+     - The top path has at most 1/12 of the bottom path's resistance, or the bottom edge takes at least 12 time constants, and -0.2 V is a row at the worst input and common mode.
+     - As finding 3: ``top_min_p_v`` and ``top_min_n_v`` with their goal.
+   * - 15
+     - No run covers fast and hot at low supply (ff, 85 C, 1.08 V), where leakage is high and full scale smallest. A fixed input error of 0.45 % at 1.32 V becomes 0.55 % there.
+     - serious
+     - ff, 85 C, 1.08 V joins the crossing runs of every block, with a 256-cycle conversion.
+     - Not run yet: the crossings are run before the corners close (key ``crossings``).

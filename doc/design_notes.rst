@@ -23,3 +23,39 @@ Buffer threshold
 
 Comparison in a control section
    ``let x = a > b`` wrote a file instead of comparing, because ``>`` is output redirection in ngspice's control language. Benches compare with ``gt`` and ``lt``.
+
+Integrator and clock generator
+------------------------------
+
+Top plates at -0.37 V at the end of phase 2
+   Long rail switches (L = 1 µm) dumped their channel charge onto floating bottom plates. The rail switches are now minimum size, behind two shared always-on limiter devices that also set the bottom-plate slew.
+
+Dips of -0.19 V at the start of a share
+   Slowing the select gates with PMOS-limited ramps spread the edge time by two across corners, so edges slow enough at fast broke the 3 ns limit at slow. The limiter devices set the bottom-plate slew (about 20 µA) instead, and the select gates switch at normal speed.
+
+A0 over cycles of 880 at tt
+   The capacitance of the top plate and of the T-switch's middle node (4.6 fF, 18 % of Cs) is reset every cycle, so it leaks the state like Cs without adding signal. The T-switch is 0.3 µm wide, the top switch 0.4 µm, the top-plate wire is estimated at 0.5 fF and Cf was raised to 6.49 pF a half.
+
+Reset residue of 0.61 mV at tt
+   A 0.3 µm IP-IN switch gave a 21 ns time constant. At 0.9 µm the residue is 18.5 µV at slow.
+
+Settling read as 103 to 394 ns
+   Comparator kickback swung the common mode of IP and IN by up to 0.44 V and left it at -0.27 V after reset, because those nodes had almost no capacitance to ground. Leakage then moved the end value of the long share. A 0.5 pF capacitor from each of IP and IN to VSSA holds the common mode, and the long share now ends near zero state.
+
+Reset pulse at the start of cycle 2
+   firstl is transparent during ph1, so its old value could pulse rst as cycle 2 began. The phase-1 reset term is now first AND firstl AND ph1.
+
+Integrator bench too slow
+   With chgtol = 1e-18 throughout, the deck took 590 to 730 s a corner, because that tolerance multiplies the time steps about 13 times. The tight tolerance is now in force only from 2.05 clock periods through the long share, and the A0 runs use reltol = 1e-4 (their result moves by under 0.1 % from 1e-3 to 1e-4).
+
+Time step too small at fast
+   The A0 runs stopped in the input buffer's internal node at reltol = 1e-3 and vntol = 1e-9. They run at reltol = 1e-4 and vntol = 1e-6.
+
+Phase gap of 1.02 ns at fast
+   The delay inverters were 1.2 µm long. At 1.3 µm the gap is 1.15 ns.
+
+Top plates at -0.25 V at the start of cycle 2
+   During the idle share the joined bottom plates float, so the T-switch's channel charge lands on a few femtofarads when it opens. ph2 now falls slowly, with a low-threshold copy of it, so the charge leaves through IP. The dip is -0.163 V at fast.
+
+A0 over cycles at fast (open)
+   At 85 C an off lv NMOS whose source sits about 0.1 V below VSSA conducts 2 to 7 nA/µm. The reset switches need about 1 kOhm at slow, while A0 of at least 900 allows only about 17 nS across IP and IN, an on/off ratio of about 5e4 against the 3e3 the devices give. At fast the integrator bench reads 584 at input common mode VDDA/2 + 0.1 V and 832 at VDDA/2 - 0.1 V. This is the first recorded attempt, and the rows stand in the pending list.

@@ -1,0 +1,96 @@
+"""Tests of the README results table."""
+
+import json
+import os
+
+import pytest
+
+from danpi import results
+
+VALUES = (
+    "row,where,value,unit,netlist\n"
+    "power,tt,4.09,uW,schematic\n"
+    "settle,slow,8.56,ns,schematic\n"
+    "settle,tt,7.21,ns,schematic\n"
+    "settle,fast,6.53,ns,schematic\n"
+)
+REPORT = {
+    "verdict": "OPEN",
+    "checks": {
+        "spec": {
+            "items": [
+                {"name": "power", "status": "pass", "text": "4.09 (at most 20) at tt"},
+                {"name": "settle", "status": "pass", "text": "8.56 (at most 50) at slow"},
+                {"name": "sndr", "status": "fail", "text": "no bench measures model.sndr_db"},
+            ]
+        }
+    },
+}
+
+
+def make_run(folder, values=VALUES, report=REPORT):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(values)
+    (folder / "report.json").write_text(json.dumps(report))
+    return folder
+
+
+def test_values_land_in_their_corner_columns(tmp_path):
+    run = make_run(tmp_path / "danpi")
+    values = results.read_values(run / "spec" / "values.csv")
+    verdict, items = results.read_report(run / "report.json")
+    text = results.table(values, items, verdict, "test run", {})
+    assert "| settle | at most 50 | ns | 7.21 | 8.56 | 6.53 | pass |" in text
+    assert "| power | at most 20 | uW | 4.09 | not run | not run | pass |" in text
+    assert "| sndr |  |  | not run | not run | not run | fail |" in text
+    assert "SIGNOFF OPEN" in text and "test run" in text
+
+
+def test_minutes_sum_samples_by_corner(tmp_path):
+    spec = tmp_path / "spec"
+    for run, seconds in (("tt", 120), ("tt_sample_1", 30), ("tt_sample_2", 60), ("slow", 600)):
+        folder = spec / "comparator" / run
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text("* deck\n")
+        (folder / "run.log").write_text("log\n")
+        os.utime(folder / "run.sp", (1000, 1000))
+        os.utime(folder / "run.log", (1000 + seconds, 1000 + seconds))
+    minutes = results.run_minutes(spec)
+    assert minutes[("comparator", "tt")] == pytest.approx(3.5)
+    assert minutes[("comparator", "slow")] == pytest.approx(10.0)
+
+
+def test_splice_replaces_only_between_markers():
+    text = f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n"
+    new = results.splice(text, "new")
+    assert new == f"head\n{results.BEGIN}\nnew\n{results.END}\ntail\n"
+
+
+@pytest.mark.parametrize(
+    "values",
+    ["", "row,where\nsettle,tt\n", "row,where,value,unit,netlist\nsettle,tt,fast,ns,schematic\n"],
+)
+def test_garbled_values_fail(tmp_path, values):
+    (tmp_path / "values.csv").write_text(values)
+    with pytest.raises(results.ResultsError):
+        results.read_values(tmp_path / "values.csv")
+
+
+def test_missing_inputs_fail(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(tmp_path / "values.csv")
+    (tmp_path / "report.json").write_text("{}")
+    with pytest.raises(results.ResultsError):
+        results.read_report(tmp_path / "report.json")
+    with pytest.raises(results.ResultsError):
+        results.splice("no markers", "body")
+
+
+def test_main_writes_readme(tmp_path):
+    run = make_run(tmp_path / "danpi")
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# x\n{results.BEGIN}\nold\n{results.END}\n")
+    assert results.main([str(run), "--run", "run 7", "--readme", str(readme)]) == 0
+    assert "| settle |" in readme.read_text()
+    assert results.main([str(tmp_path / "none"), "--run", "x", "--readme", str(readme)]) == 1

@@ -59,3 +59,24 @@ Top plates at -0.25 V at the start of cycle 2
 
 A0 over cycles at fast (open)
    At 85 C an off lv NMOS whose source sits about 0.1 V below VSSA conducts 2 to 7 nA/µm. The reset switches need about 1 kOhm at slow, while A0 of at least 900 allows only about 17 nS across IP and IN, an on/off ratio of about 5e4 against the 3e3 the devices give. At fast the integrator bench reads 584 at input common mode VDDA/2 + 0.1 V and 832 at VDDA/2 - 0.1 V. This is the first recorded attempt, and the rows stand in the pending list.
+
+Decimator and conversion benches
+--------------------------------
+
+Outputs on the wrong bits
+   Read through ``read_slang``, Yosys wrote the ports in another order (first before rst_int), while d_cosim maps ports by position. The decimator is read with ``read_verilog -sv``, which keeps the declared order.
+
+Many top-level modules in Icarus
+   Without ``-s``, iverilog makes every unused kit cell a top-level module, and d_cosim takes the first one as the design. The Makefile names the top module. This was caught before it failed.
+
+Conversion deck stopped before time zero
+   The operating point of the whole converter did not converge at slow (gmin and source stepping failed, then "timestep too small"). The transient starts with ``uic``, and rst_n holds the loop in reset for three cycles.
+
+Conversion at 11 s a cycle
+   With reltol = 1e-4, chgtol = 1e-17 and a 0.5 ns step a conversion would take about 50 minutes. At reltol = 1e-3, chgtol = 1e-16 and a 2 ns step it takes about 18 minutes, and the codes at tt (223 at +0.9 V, 80 at -0.45 V) are the same with ten times tighter tolerances.
+
+Measure lines read as figures
+   A ``meas`` line per code bit printed values that were read as figures and could fail. The code is read with vector operations, so no measure can fail.
+
+Conversion time (open)
+   A 256-cycle conversion costs about 18 CPU minutes at tt and slow against the 10 minutes budgeted. Three quarters of it is PSP evaluation, and every clock edge takes 300 to 400 time steps because the clock generator's gates switch one after another.

@@ -13,6 +13,8 @@ VALUES = (
     "settle,slow,8.56,ns,schematic\n"
     "settle,tt,7.21,ns,schematic\n"
     "settle,fast,6.53,ns,schematic\n"
+    'offset_sigma,"slow, sigma of 30 samples",2.36,mV,schematic\n'
+    'offset_sigma,"tt, sigma of 30 samples",2.42,mV,schematic\n'
 )
 REPORT = {
     "verdict": "OPEN",
@@ -22,7 +24,11 @@ REPORT = {
                 {"name": "power", "status": "pass", "text": "4.09 (at most 20) at tt"},
                 {"name": "settle", "status": "pass", "text": "8.56 (at most 50) at slow"},
                 {"name": "sndr", "status": "fail", "text": "no bench measures model.sndr_db"},
-            ]
+            ],
+            "notes": [
+                "stretch row convert_pos_20mhz, met on the schematic: -0.049 % (at least -0.5, at most 0.5) at tt",
+                "stretch row sndr_stretch, not measured: there is no [[bench]] named model yet",
+            ],
         }
     },
 }
@@ -44,7 +50,16 @@ def test_values_land_in_their_corner_columns(tmp_path):
     assert "| settle | at most 50 | ns | 7.21 | 8.56 | 6.53 | pass |" in text
     assert "| power | at most 20 | uW | 4.09 | not run | not run | pass |" in text
     assert "| sndr |  |  | not run | not run | not run | fail |" in text
+    assert "| offset_sigma |  | mV | 2.42 | 2.36 | not run | not judged |" in text
+    assert "| sndr_stretch |  |  | not run | not run | not run | stretch, not measured |" in text
     assert "SIGNOFF OPEN" in text and "test run" in text
+
+
+def test_stretch_rows_come_from_notes(tmp_path):
+    run = make_run(tmp_path / "danpi")
+    _verdict, items = results.read_report(run / "report.json")
+    assert items["convert_pos_20mhz"]["status"] == "stretch, met"
+    assert results.limit_text(items["convert_pos_20mhz"]["text"]) == "at least -0.5, at most 0.5"
 
 
 def test_minutes_sum_samples_by_corner(tmp_path):

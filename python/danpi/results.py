@@ -9,6 +9,7 @@ import sys
 CORNERS = ("tt", "slow", "fast")
 BEGIN = "<!-- results table: written by python3 -m danpi.results from a signoff run; do not edit by hand -->"
 END = "<!-- end of results table -->"
+STRETCH = "stretch row "
 
 
 class ResultsError(ValueError):
@@ -31,7 +32,8 @@ def read_values(path):
             value = float(row["value"])
         except (TypeError, ValueError) as err:
             raise ResultsError(f"{path}: unreadable value {row['value']!r} of row {row['row']}") from err
-        values.setdefault(row["row"], {})[row["where"]] = (value, row["unit"], row["netlist"])
+        corner = row["where"].split(",")[0].strip()
+        values.setdefault(row["row"], {})[corner] = (value, row["unit"], row["netlist"])
     return values
 
 
@@ -41,10 +43,16 @@ def read_report(path):
         with open(path, encoding="utf-8") as handle:
             report = json.load(handle)
         verdict = report["verdict"]
-        items = report["checks"]["spec"]["items"]
+        items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+        notes = report["checks"]["spec"].get("notes", [])
     except (OSError, ValueError, KeyError, TypeError) as err:
         raise ResultsError(f"cannot read the verdict and spec items of {path}: {err}") from err
-    return verdict, {item["name"]: item for item in items}
+    for note in notes:
+        if note.startswith(STRETCH):
+            name, _, text = note[len(STRETCH):].partition(", ")
+            status = text.split(":")[0].split(" on the ")[0]
+            items[name] = {"name": name, "status": f"stretch, {status}", "text": text}
+    return verdict, items
 
 
 def run_minutes(spec_folder):
@@ -97,8 +105,9 @@ def table(values, items, verdict, run, minutes):
     if minutes:
         lines += [
             "",
-            "Wall minutes of each bench at each corner in that run, every ngspice run on one thread "
-            "(mismatch samples summed), from the times of its deck and log files:",
+            "Wall minutes of each bench at each corner in that run, from the times of each run's deck "
+            "and log files. Every ngspice run is on one thread and several ran at once, so a run "
+            "that shared the machine reads longer than its CPU time. Mismatch samples are summed.",
             "",
             "| bench | " + " | ".join(CORNERS) + " |",
             "|---|" + "---|" * len(CORNERS),

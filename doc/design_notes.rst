@@ -58,7 +58,13 @@ Top plates at -0.25 V at the start of cycle 2
    During the idle share the joined bottom plates float, so the T-switch's channel charge lands on a few femtofarads when it opens. ph2 now falls slowly, with a low-threshold copy of it, so the charge leaves through IP. The dip is -0.163 V at fast.
 
 A0 over cycles at fast (open)
-   At 85 C an off lv NMOS whose source sits about 0.1 V below VSSA conducts 2 to 7 nA/µm. The reset switches need about 1 kOhm at slow, while A0 of at least 900 allows only about 17 nS across IP and IN, an on/off ratio of about 5e4 against the 3e3 the devices give. At fast the integrator bench reads 584 at input common mode VDDA/2 + 0.1 V and 832 at VDDA/2 - 0.1 V. This is the first recorded attempt, and the rows stand in the pending list.
+   At 85 C an off lv NMOS whose source sits about 0.1 V below VSSA conducts 2 to 7 nA/µm. At fast the integrator bench reads 584 at input common mode VDDA/2 + 0.1 V and 832 at VDDA/2 - 0.1 V (tt and slow read 990 to 1009). One share at fast already loses 0.945e-3 of the state, so everything else may leak only about 21.5 nS across the 13 pF of the integrator. Three attempts are recorded here, and the rows stand in the pending list.
+
+   Attempt 1 (the circuit as built): minimum-length switches sized for the reset. Longer channels leak more in this kit at Vgs = +0.1 V (6.8 nA/µm at 0.13 µm, 94 nA/µm at 0.5 µm), and the on-conductance at slow over the off-conductance at fast is only about 6,300 at 0.13 µm, so sizing alone cannot meet both the reset and the leakage.
+
+   Attempt 2 (a diagnosis in a copy of the design, not adopted): the reset switches were made ideal, the comparator's input pair was replaced by 20 fF, and both together. A0 at fast then read 830, 725 and 921 at the high common mode. Even leak-free reset switches leave the phase-1 switches on IP and IN at -0.08 V, so the common mode itself has to rise.
+
+   Attempt 3 (in a copy of the design, not adopted): the two top-plate switches to VSSA were replaced by one switch joining the top plates in phase 1, and two 49 fF capacitors from IP and IN to a node driven as the inverse of rst lift the common mode by about 0.1 V when the reset ends. The integrator bench then read 955 and 956 at fast, 998 and 999 at tt, 1002 and 1003 at slow, with every other integrator row met, and 4.02 µW in the power bench at tt. The floating top plates need an initial condition in the bench for the operating point at slow. This changes the sampling scheme of the plan (top plates no longer sample at VSS), so it waits for its own review and for conversions at every corner before it goes in.
 
 Decimator and conversion benches
 --------------------------------

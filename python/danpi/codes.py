@@ -1,9 +1,10 @@
 """Conversion codes against their ideal ratiometric value."""
 
 import math
-import os
 import re
 import sys
+
+from danpi.post import input_path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NEEDED = ("cycles", "vdd_v", "vin_v", "code", "valid_count")
@@ -62,15 +63,9 @@ def judge(text):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("codes: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "run.log")
+    path = input_path(sys.argv[1:] if argv is None else argv, "run.log", "codes")
+    if path is None:
+        return 2
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
             error = judge(handle.read())

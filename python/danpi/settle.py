@@ -1,10 +1,11 @@
 """Settling time of an integrator share."""
 
 import math
-import os
 import sys
 
 import numpy as np
+
+from danpi.post import input_path
 
 WAVEFORM = "settle.txt"
 BAND = 1e-3
@@ -128,15 +129,9 @@ def worst_settle(columns):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("settle: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, WAVEFORM)
+    path = input_path(sys.argv[1:] if argv is None else argv, WAVEFORM, "settle")
+    if path is None:
+        return 2
     print(f"settle: reading {path}", file=sys.stderr)
     try:
         settle = worst_settle(read_waveform(path))

@@ -13,7 +13,7 @@ BUILD := build
 CELLS := danpi_integrator danpi_comparator danpi_clkgen
 CELL_NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all cells rtl check test signoff convert clean
+.PHONY: all cells schematics rtl check test signoff convert clean
 
 all: cells rtl
 
@@ -28,6 +28,10 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym
 	  --rcfile $(XSCHEMRC) -o $(abspath $(BUILD)/xschem_out) $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  $(BUILD)/xschem_out/$*.spice > $@
+
+# Type out the generated schematics again
+schematics:
+	python3 cells/draw_schematics.py
 
 # Synthesise the decimator and compile it for d_cosim
 rtl: $(BUILD)/rtl/danpi_decimator.vvp

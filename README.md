@@ -122,7 +122,7 @@ Run the tests (unit tests, then the whole sign-off), as CI does:
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells (danpi_integrator, danpi_comparator, danpi_clkgen) |
+| cells/ | xschem leaf cells: danpi_comparator is drawn by hand, danpi_integrator and danpi_clkgen are typed out by cells/draw_schematics.py (`make schematics`) |
 | spice/ | hand-written levels above them (danpi_modulator, danpi) |
 | rtl/ | the decimator in SystemVerilog and its synthesis script |
 | benches/ | ngspice testbenches |

@@ -89,4 +89,4 @@ Findings
      - No run covers fast and hot at low supply (ff, 85 C, 1.08 V), where leakage is high and full scale smallest. A fixed input error of 0.45 % at 1.32 V becomes 0.55 % there.
      - serious
      - ff, 85 C, 1.08 V joins the crossing runs of every block, with a 256-cycle conversion.
-     - Not run yet: the crossings are run before the corners close (key ``crossings``).
+     - Run once outside CI with ``signoff sim ... --corner fast --at vdd=1.08``: convert_pos read 234 (+0.098 %) and convert_neg 74 (-0.147 %) at input common mode VDDA/2, and the comparator decided in 2.35 and 2.48 ns. The integrator bench stopped there with a time step too small in its A0 runs, so leakage at this crossing is not measured. The other crossings are not run yet (key ``crossings``).

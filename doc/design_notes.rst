@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut of danpi was designed, with its cause and the fix that went in.
+Each entry is a failure met while the first transistor-level cut of danpi was designed, with its cause and the fix that went in. Its figures come from single bench runs made while designing (``signoff sim`` on one bench at the corner named, or ngspice decks of the same circuit outside the project), not from the CI run that the README names.
 
 Comparator
 ----------

@@ -1,7 +1,7 @@
 # danpi build
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -22,7 +22,8 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(BUILD)/layout/danpi_comparator.gds $(BUILD)/layout/danpi_integrator.gds \
   $(BUILD)/layout/danpi_core.gds
 
-.PHONY: all python cells schematics rtl layout layout-rules plots crossings check test signoff convert clean
+.PHONY: all python cells schematics rtl layout layout-rules plots crossings records linearity logic \
+  flow check test signoff convert clean
 
 all: python cells rtl layout
 
@@ -85,8 +86,46 @@ $(BUILD)/crossings/%.log: all
 	-signoff sim benches/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 	  --out $(BUILD)/crossings/$* > $@ 2>&1; echo "exit $$?" >> $@
 
-# Picture of the drawn core for the documents
-plots: doc/core_layout.png
+# Transistor runs too long for CI, each written into doc/records/ with its
+# command and date, failures too (the table is in python/danpi/record.py)
+RECORD_NAMES := common_mode_high_pos common_mode_high_neg common_mode_low_pos \
+  common_mode_low_neg back_to_back charged_high charged_low tight_neg tight_pos
+
+records: $(RECORD_NAMES:%=record-%)
+
+record-%: all
+	python3 -m danpi.record run $* --folder $(BUILD)/records
+
+# Code error of the model over the whole input range, with its parameters
+# from the block simulations at typical
+linearity: all
+	@mkdir -p $(BUILD)/records
+	rm -rf $(BUILD)/records/model_tt; \
+	signoff sim signoff/danpi.toml model --corner tt --out $(BUILD)/records/model_tt \
+	  > $(BUILD)/records/model_tt.log 2>&1; \
+	command="python3 -m danpi.linearity --params $(BUILD)/records/model_tt/spec/model/tt/model/parameters.txt --vdda 1.2 --folder $(BUILD)/records/linearity"; \
+	$$command > $(BUILD)/records/linearity.log 2>&1; status=$$?; \
+	python3 -m danpi.record write linearity --title "Linearity of the model at typical" \
+	  --command "$$command" --status $$status --log $(BUILD)/records/linearity.log; \
+	exit $$status
+
+# Logic bench around the model and reset test on the gate netlist
+logic: rtl python
+	python3 -m danpi.logic $(BUILD)/logic
+
+# Take the decimator through the stock OpenROAD flow and time it routed
+flow:
+	python3 flow/run_flow.py
+
+# Pictures for the documents: the drawn core, and the model's spectrum and
+# code error from the runs of make linearity, named by PLOT_RUN
+PLOT_RUN ?= make linearity
+plots: doc/core_layout.png doc/model_spectrum.png
+
+doc/model_spectrum.png: $(BUILD)/records/linearity/linearity.csv | python
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check matplotlib
+	python3 -m danpi.plots --codes $(BUILD)/records/model_tt/spec/model/tt/model/sine_seed1.codes \
+	  --vdda 1.2 --linearity $< --run "$(PLOT_RUN)"
 
 doc/core_layout.png: $(BUILD)/layout/danpi_core.gds layout/plot_layout.py | python
 	python3 layout/plot_layout.py $< $@

@@ -7,9 +7,10 @@ vdda vdda 0 pwl(0 0 10n {vdd})
 vddd vddd 0 pwl(0 0 10n {vdd})
 vdrive vdrive 0 pwl(0 0 10n {vdd})
 
-* differential input at mid-supply common mode
-vinp inp_src 0 {vdd/2 + vin/2}
-vinn inn_src 0 {vdd/2 - vin/2}
+* differential input, common mode cm away from mid-supply
+.param cm=0
+vinp inp_src 0 {vdd/2 + cm + vin/2}
+vinn inn_src 0 {vdd/2 + cm - vin/2}
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
@@ -36,6 +37,7 @@ xdut inp inn clk rst_n length code0 code1 code2 code3 code4 code5 code6 code7 co
 * xtrtol, trapezoidal integration, or chgtol at 1e-14 each stopped some of the
 * six conversions with a time step too small, so only chgtol is relaxed.
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+.save v(xdut.xmod.xclk.ph2d) v(xdut.xmod.xclk.dl) v(xdut.xmod.xclk.firstl) v(xdut.xmod.xclk.rstl)
 * Start from zero node voltages, because the operating point of the clock
 * generator's latches does not converge reliably. The supplies ramp up over
 * 10 ns, since a step from zero stopped some runs at their first time point,
@@ -66,6 +68,16 @@ if valid_count > 0
     let weight = 2*weight
   end
 end
+
+* latched selects against the end of each share, for the post script
+let ph2d = v(xdut.xmod.xclk.ph2d)
+let dl = v(xdut.xmod.xclk.dl)
+let firstl = v(xdut.xmod.xclk.firstl)
+let rstl = v(xdut.xmod.xclk.rstl)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata select.txt ph2d dl firstl rstl
 
 echo "cycles = 256"
 echo "vdd_v = $&vdd_v"

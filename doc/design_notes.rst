@@ -172,3 +172,21 @@ Own rule scripts
 Planted circuit fault no longer reached the simulation
    The planted fault of the first cut lengthened the comparator's tail in its schematic only. Once the comparator is drawn, every configuration simulates its extracted layout, so a schematic-only slip changes nothing that runs and only breaks LVS. The circuit fault now shortens the delay inverters of the clock generator, which stays a schematic, and is caught by the phase gap row.
 
+
+Model, logic and flow
+---------------------
+
+Decision times lost between runs
+   The model bench first read the decision times after all six runs, but each ``meas`` result lives in the plot of its own transient, which the next ``reset`` and ``tran`` replace, so every time read as undefined. The offset search also destroys its plots, so the supply could not be read from them either. Each run now prints its figure right after its measure and reads the supply from its own transient.
+
+A0 over 110 cycles at ten minutes a run
+   The A0 runs of the integrator bench use reltol = 1e-4. Over 110 cycles that took about ten minutes a run with other simulations sharing the machine, four runs a corner for the model and agree benches together. At reltol = 1e-3, 20 cycles at fast and the high input common mode read 595.6 against 596.7 at 1e-4, in half the time, so the model's A0 runs use 1e-3. They start from about 2 mV between the two channels.
+
+Comparator noise estimate above its budget at fast
+   The noise estimate is 0.40 mV rms at tt and 0.29 mV at slow, but 0.58 mV at fast, against the plan's budget of 0.4 mV. At fast and 85 C the input stage integrates for only 1.58 ns (2.05 ns at tt, 2.82 ns at slow) and its white noise density is higher, and the estimate goes as the density over the root of twice the integration time. The model at fast still gives 59.0 dB, so the sndr row holds and only the 59 dB stretch row is missed there. A longer integration needs more capacitance on the ramp nodes or less tail current, which would slow the decisions at slow and means redrawing the comparator. The case stands in the pending list.
+
+A0 over cycles at fast over 110 cycles
+   Over 110 cycles the extracted integrator reads A0 of about 566 at fast and the high input common mode (904 at the low one), a little below the 600 of the integrator bench's 16-cycle window, because the common mode of IP and IN sinks further below VSSA as the cycles go on. The model takes the lower value, and the model at fast gives 59.0 dB.
+
+Length captured a conversion late
+   The logic bench showed that a change of length is captured in cycle 0 from the second synchroniser stage, which took its value at the rising edge that starts cycle N - 1. A change after that edge reaches the conversion after next. The decimator is right to do so (the synchroniser is needed), and the README and the datasheet now say when a change takes effect.

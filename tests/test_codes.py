@@ -1,5 +1,6 @@
 """Tests of the conversion error measurement."""
 
+import numpy as np
 import pytest
 
 from danpi import codes
@@ -64,11 +65,62 @@ def test_garbled_logs_fail(text):
         codes.judge(text)
 
 
+def select_waveform(path, changes, period=100e-9, vdd=1.2):
+    """ph2d high from 0.5 to 0.97 of each period, selects stepping at the given times."""
+    time = np.arange(0, 6 * period, 0.05e-9)
+    phase = (time % period) / period
+    ph2d = np.where((phase > 0.5) & (phase < 0.97), vdd, 0.0)
+    columns = {"time": time, "ph2d": ph2d}
+    for name in codes.SELECTS:
+        steps = changes.get(name, [])
+        columns[name] = vdd * (np.searchsorted(np.array(steps), time) % 2)
+    names = ["time", "ph2d"] + list(codes.SELECTS)
+    rows = "\n".join(" ".join(f"{columns[n][i]:.12e}" for n in names) for i in range(time.size))
+    path.write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+def test_select_margin_known_answer(tmp_path):
+    print("dl steps 1.5 ns after the second fall of ph2d")
+    select_waveform(tmp_path / "select.txt", {"dl": [97e-9 + 100e-9 + 1.5e-9]})
+    assert codes.read_select_margin(tmp_path) == pytest.approx(1.5, abs=0.06)
+
+
+def test_select_change_inside_phase_2_is_negative(tmp_path):
+    select_waveform(tmp_path / "select.txt", {"firstl": [290e-9]})
+    assert codes.read_select_margin(tmp_path) == pytest.approx(-7.0, abs=0.06)
+
+
+def test_select_margin_takes_the_shortest_in_either_order(tmp_path):
+    early, late = 197e-9 + 0.8e-9, 297e-9 + 2.0e-9
+    for changes in ({"dl": [early], "rstl": [late]}, {"dl": [late], "rstl": [early]}):
+        select_waveform(tmp_path / "select.txt", changes)
+        assert codes.read_select_margin(tmp_path) == pytest.approx(0.8, abs=0.06)
+
+
+def test_missing_or_still_selects_fail(tmp_path):
+    with pytest.raises(codes.CodeError):
+        codes.read_select_margin(tmp_path)
+    select_waveform(tmp_path / "select.txt", {})
+    with pytest.raises(codes.CodeError):
+        codes.read_select_margin(tmp_path)
+    (tmp_path / "select.txt").write_text("time ph2d dl firstl rstl\n1 2 x 4 5\n")
+    with pytest.raises(codes.CodeError):
+        codes.read_select_margin(tmp_path)
+
+
 def test_main_reads_signoff_dir(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log(224, vin=0.9))
+    select_waveform(tmp_path / "select.txt", {"dl": [197e-9 + 1.25e-9]})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert codes.main([]) == 0
-    assert capsys.readouterr().out.strip() == "error_pct = 0.3431"
+    assert capsys.readouterr().out.split("\n")[:2] == ["error_pct = 0.3431",
+                                                      "select_margin_ns = 1.2500"]
+
+
+def test_main_fails_without_the_select_waveform(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(log(224, vin=0.9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert codes.main([]) == 1
 
 
 def test_main_fails_on_missing_log(tmp_path, monkeypatch):

@@ -110,6 +110,16 @@ def test_minutes_sum_samples_by_corner(tmp_path):
     assert minutes[("comparator", "slow")] == pytest.approx(10.0)
 
 
+def test_command_benches_are_timed_from_their_command_line(tmp_path):
+    folder = tmp_path / "spec" / "model" / "fast"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m danpi.model_bench\n")
+    (folder / "command.log").write_text("log\n")
+    os.utime(folder / "command.log.cmd", (1000, 1000))
+    os.utime(folder / "command.log", (1300, 1300))
+    assert results.run_minutes(tmp_path / "spec") == {("model", "fast"): pytest.approx(5.0)}
+
+
 def test_splice_replaces_only_between_markers():
     text = f"head\n{results.BEGIN}\nold\n{results.END}\ntail\n"
     new = results.splice(text, "new")
@@ -147,3 +157,31 @@ def test_main_writes_readme(tmp_path):
     assert results.main([str(run), "--run", "run 7", "--readme", str(readme)]) == 0
     assert "| danpi | settle |" in readme.read_text()
     assert results.main([str(tmp_path / "none"), "--run", "x", "--readme", str(readme)]) == 1
+
+
+def test_datasheet_lists_its_rows_with_their_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(results, "DATASHEET_ROWS", ("settle", "sndr", "power"))
+    run = results.read_run(make_run(tmp_path / "danpi"))
+    text = results.datasheet_table(run, {"settle": "charge sharing to 0.1 %"}, "a run")
+    lines = text.splitlines()
+    settle = lines.index("   * - settle")
+    assert lines[settle + 1:settle + 9] == [
+        "     - charge sharing to 0.1 %", "     - at most 50", "     - 7.21", "     - 8.56",
+        "     - 6.53", "     - ns", "     - extracted", "     - pass"]
+    sndr = lines.index("   * - sndr")
+    assert lines[sndr + 7:sndr + 9] == ["     - model", "     - fail"]
+
+
+def test_datasheet_fails_on_a_row_the_run_lacks(tmp_path, monkeypatch):
+    monkeypatch.setattr(results, "DATASHEET_ROWS", ("settle", "gain"))
+    run = results.read_run(make_run(tmp_path / "danpi"))
+    with pytest.raises(results.ResultsError):
+        results.datasheet_table(run, {}, "a run")
+
+
+def test_about_texts_come_from_the_configuration(tmp_path):
+    (tmp_path / "a.toml").write_text('[[spec]]\nname = "settle"\nfigure = "x.y"\nabout = "sharing"\n')
+    assert results.read_abouts([tmp_path / "a.toml"]) == {"settle": "sharing"}
+    (tmp_path / "b.toml").write_text("[[spec]\n")
+    with pytest.raises(results.ResultsError):
+        results.read_abouts([tmp_path / "b.toml"])

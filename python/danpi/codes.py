@@ -1,12 +1,17 @@
 """Conversion codes against their ideal ratiometric value."""
 
-import math
-import re
+import os
 import sys
 
-from danpi.post import input_path
+import numpy as np
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from danpi import post
+from danpi.post import input_path
+from danpi.settle import SettleError, crossings, read_waveform
+
+SELECTS = ("dl", "firstl", "rstl")
+SELECT_FILE = "select.txt"
+
 NEEDED = ("cycles", "vdd_v", "vin_v", "code", "valid_count")
 
 
@@ -32,22 +37,10 @@ def error_pct(code, vin, vdd, cycles):
 
 def read_figures(text):
     """Figures printed as `name = number`; the last one of each name counts."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in NEEDED:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError as err:
-            raise CodeError(f"unreadable figure line: {line.strip()!r}") from err
-        if not math.isfinite(value):
-            raise CodeError(f"figure is not finite: {line.strip()!r}")
-        figures[match.group(1)] = value
-    missing = [name for name in NEEDED if name not in figures]
-    if missing:
-        raise CodeError("missing figures: " + ", ".join(missing))
-    return figures
+    try:
+        return post.read_figures(text, NEEDED)
+    except post.FigureError as error:
+        raise CodeError(str(error)) from error
 
 
 def judge(text):
@@ -62,6 +55,46 @@ def judge(text):
     return error_pct(int(code), figures["vin_v"], figures["vdd_v"], int(cycles))
 
 
+def select_margin(columns):
+    """Shortest time from the fall of ph2d to a change of a latched select, in s.
+
+    A change while ph2d is high counts against the fall that ends that phase,
+    so it gives a negative margin. Changes before the first fall of ph2d
+    (power-up and reset) and after the last one are not judged.
+    """
+    time = columns["time"]
+    ph2d = columns.get("ph2d")
+    if ph2d is None or any(name not in columns for name in SELECTS):
+        raise CodeError("the select waveform needs ph2d, " + ", ".join(SELECTS))
+    threshold = 0.5 * (ph2d.max() + ph2d.min())
+    rises, falls = (np.array(edges) for edges in crossings(time, ph2d, threshold))
+    if falls.size < 2:
+        raise CodeError("ph2d falls fewer than twice")
+    margins = []
+    for name in SELECTS:
+        up, down = crossings(time, columns[name], threshold)
+        for instant in up + down:
+            if instant <= falls[0] or instant > falls[-1]:
+                continue
+            last_fall = falls[falls <= instant].max()
+            if np.any((rises > last_fall) & (rises <= instant)):
+                margins.append(instant - falls[falls > instant].min())
+            else:
+                margins.append(instant - last_fall)
+    if not margins:
+        raise CodeError("no latched select changed after the first share")
+    return min(margins)
+
+
+def read_select_margin(folder):
+    """Select margin of the run whose files lie in folder, in ns."""
+    try:
+        columns = read_waveform(os.path.join(folder, SELECT_FILE))
+    except (OSError, SettleError) as err:
+        raise CodeError(f"select waveform: {err}") from err
+    return 1e9 * select_margin(columns)
+
+
 def main(argv=None):
     path = input_path(sys.argv[1:] if argv is None else argv, "run.log", "codes")
     if path is None:
@@ -69,10 +102,12 @@ def main(argv=None):
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
             error = judge(handle.read())
+        margin = read_select_margin(os.path.dirname(os.path.abspath(path)))
     except (OSError, CodeError) as err:
         print(f"codes: {path}: {err}", file=sys.stderr)
         return 1
     print(f"error_pct = {error:.4f}")
+    print(f"select_margin_ns = {margin:.4f}")
     return 0
 
 

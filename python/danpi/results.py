@@ -5,6 +5,7 @@ import csv
 import json
 import os
 import sys
+import tomllib
 
 CORNERS = ("tt", "slow", "fast")
 BEGIN = "<!-- results table: written by python3 -m danpi.results from a signoff run; do not edit by hand -->"
@@ -61,18 +62,26 @@ def read_report(path):
     return verdict, items, drawn
 
 
+# A deck's run starts with its deck and ends with its log; a command's with its
+# command line and its log
+RUN_FILES = (("run.sp", "run.log"), ("command.log.cmd", "command.log"))
+
+
 def run_minutes(spec_folder):
-    """Minutes of each single-threaded run, summed over samples, by bench and corner."""
+    """Wall minutes of each run, summed over samples, by bench and corner."""
     minutes = {}
     for bench in sorted(os.listdir(spec_folder)):
         bench_folder = os.path.join(spec_folder, bench)
         if not os.path.isdir(bench_folder):
             continue
         for run in sorted(os.listdir(bench_folder)):
-            deck = os.path.join(bench_folder, run, "run.sp")
-            log = os.path.join(bench_folder, run, "run.log")
-            if not (os.path.exists(deck) and os.path.exists(log)):
+            found = [(os.path.join(bench_folder, run, first), os.path.join(bench_folder, run, last))
+                     for first, last in RUN_FILES
+                     if os.path.exists(os.path.join(bench_folder, run, last))
+                     and os.path.exists(os.path.join(bench_folder, run, first))]
+            if not found:
                 continue
+            deck, log = found[0]
             corner = run.split("_sample_")[0]
             spent = max(0.0, os.path.getmtime(log) - os.path.getmtime(deck)) / 60.0
             key = (bench, corner)
@@ -148,9 +157,11 @@ def table(runs, run, cpu_minutes=None):
         total = sum(sum(minutes.values()) for _, minutes in timed)
         lines += [
             "",
-            "Minutes of each bench at each corner in that run, from the times of each run's deck and "
-            "log files. Every ngspice run is on one thread, so with no more runs than cores each "
-            "reads as its CPU time. Mismatch samples are summed.",
+            "Minutes of each bench at each corner in that run, from the times of each run's deck (or "
+            "command line) and log files. Every ngspice run is on one thread, so a deck's minutes "
+            "read as its CPU time when no more runs than cores share the machine. The model and "
+            "agree benches run up to four simulations at once and the flow runs on two cores, so "
+            "theirs are wall minutes. Mismatch samples are summed.",
             "",
             "| configuration | bench | " + " | ".join(CORNERS) + " |",
             "|---|---|" + "---|" * len(CORNERS),
@@ -177,12 +188,61 @@ def read_run(folder):
     return name, values, items, verdict, drawn, minutes
 
 
-def splice(readme_text, body):
-    start = readme_text.find(BEGIN)
-    end = readme_text.find(END)
+def splice(readme_text, body, begin=BEGIN, end_marker=END):
+    start = readme_text.find(begin)
+    end = readme_text.find(end_marker)
     if start < 0 or end < start:
-        raise ResultsError("the README has no results markers")
-    return readme_text[: start + len(BEGIN)] + "\n" + body + "\n" + readme_text[end:]
+        raise ResultsError("the document has no results markers")
+    return readme_text[: start + len(begin)] + "\n" + body + "\n" + readme_text[end:]
+
+
+# Rows of the datasheet's characteristics, in the order shown
+DATASHEET_ROWS = (
+    "convert_neg", "convert_pos", "convert_neg_20mhz", "convert_pos_20mhz", "sndr", "agree_neg",
+    "agree_pos", "power", "decision_up", "decision_down", "offset_nominal", "offset_sigma", "settle",
+    "a0_share", "a0_cycles_hicm", "a0_cycles_locm", "reset_residue", "flow_setup_slow",
+    "flow_hold_slow", "flow_setup_fast", "flow_hold_fast", "flow_route", "logic_bench",
+    "logic_reset",
+)
+DATASHEET_BEGIN = ".. characteristics: written by python3 -m danpi.results from a signoff run; do not edit by hand"
+DATASHEET_END = ".. end of characteristics"
+
+
+def read_abouts(paths):
+    """The about text of each row, from the configuration and its limits."""
+    abouts = {}
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                config = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as err:
+            raise ResultsError(f"cannot read {path}: {err}") from err
+        for row in config.get("spec", []):
+            abouts[row["name"]] = row.get("about", "")
+    return abouts
+
+
+def datasheet_table(run_row, abouts, run):
+    """reStructuredText of the characteristics from one configuration's run."""
+    _name, values, items, verdict, _drawn, _minutes = run_row
+    lines = [f"Figures from {run} (SIGNOFF {verdict}). Source is signoff's netlist column, "
+             "or the model where the figure is the model's.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - row", "     - conditions", "     - limit", "     - tt", "     - slow",
+             "     - fast", "     - unit", "     - source", "     - status"]
+    for row in DATASHEET_ROWS:
+        if row not in values and row not in items:
+            raise ResultsError(f"the run has no row {row}")
+        by_corner = values.get(row, {})
+        item = items.get(row, {})
+        unit = next((entry[1] for entry in by_corner.values()), "")
+        source = "model" if row == "sndr" else netlist_text(by_corner)
+        cells = [row, abouts.get(row, ""), limit_text(item.get("text", ""))]
+        cells += [format_value(by_corner.get(corner)) for corner in CORNERS]
+        cells += [unit, source, item.get("status", "not judged")]
+        lines.append("   * - " + cells[0])
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -191,17 +251,29 @@ def main(argv=None):
     parser.add_argument("--run", required=True, help="words naming the run, such as its commit and date")
     parser.add_argument("--cpu-minutes", type=float, help="CPU minutes of make check, as CI printed them")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--datasheet", help="also write the characteristics of the first folder here")
+    parser.add_argument("--config", action="append", default=[],
+                        help="configuration and limits files with the rows' about texts")
     args = parser.parse_args(argv)
     try:
         runs = [read_run(folder) for folder in args.folders]
         with open(args.readme, encoding="utf-8") as handle:
             text = handle.read()
         text = splice(text, table(runs, args.run, args.cpu_minutes))
+        if args.datasheet:
+            with open(args.datasheet, encoding="utf-8") as handle:
+                sheet = handle.read()
+            body = datasheet_table(runs[0], read_abouts(args.config), args.run)
+            sheet = splice(sheet, "\n" + body + "\n", DATASHEET_BEGIN, DATASHEET_END)
     except (OSError, ResultsError) as err:
         print(f"results: {err}", file=sys.stderr)
         return 1
     with open(args.readme, "w", encoding="utf-8") as handle:
         handle.write(text)
+    if args.datasheet:
+        with open(args.datasheet, "w", encoding="utf-8") as handle:
+            handle.write(sheet)
+        print(f"results: wrote the characteristics into {args.datasheet}")
     rows = sum(len(values) for _, values, _, _, _, _ in runs)
     print(f"results: wrote {rows} rows of {len(runs)} configurations into {args.readme}")
     return 0

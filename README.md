@@ -1,6 +1,6 @@
 # danpi
 
-danpi is an incremental delta-sigma ADC channel for microcontroller analog front ends on IHP SG13G2. It converts a differential input to 10 bits at 9.77 kS/s (1024 cycles) or 8 bits at 39.1 kS/s (256 cycles) from a 10 MHz clock, with codes ratiometric to the supply (full scale ±VDDA). Its integrator is a passive charge-sharing network: a 25 fF sampling capacitor on each side dumps its charge onto a floating 12.8 pF feedback capacitor, which puts the integrator's pole where an active integrator of gain A0 = 1024 would put it. The loop therefore holds no op-amp and no bias current. A clocked dynamic comparator reads the integrator directly, and a counter sums its decisions over one conversion. The comparator and the integrator's switches and capacitors form the drawn core (168 × 153 µm, Magic scripts in `layout/`), and every figure of the two is simulated on their extracted netlists.
+danpi is an incremental delta-sigma ADC channel for microcontroller analog front ends on IHP SG13G2. It converts a differential input to 10 bits at 9.77 kS/s (1024 cycles) or 8 bits at 39.1 kS/s (256 cycles) from a 10 MHz clock, with codes ratiometric to the supply (full scale ±VDDA). Its integrator is a passive charge-sharing network: a 25 fF sampling capacitor on each side dumps its charge onto a floating 12.8 pF feedback capacitor, which puts the integrator's pole where an active integrator of gain A0 = 1024 would put it. The loop therefore holds no op-amp and no bias current. A clocked dynamic comparator reads the integrator directly, and a counter sums its decisions over one conversion. The comparator and the integrator's switches and capacitors form the drawn core (168 × 153 µm, Magic scripts in `layout/`), and every figure of the two is simulated on their extracted netlists. A real-number SystemVerilog model of the modulator, with its parameters from block simulations at each corner, gives the 1024-cycle SNDR and is compared with the transistor conversions. The datasheet is doc/datasheet.rst.
 
 ```
  clk ──► danpi_clkgen ──► ph1 ph1d ph2, reference selects, reset, comparator clock
@@ -23,7 +23,7 @@ danpi is an incremental delta-sigma ADC channel for microcontroller analog front
 | INP, INN | analog in | differential input, full scale ±VDDA, common mode VDDA/2 ± 0.1 V |
 | clk | in | conversion clock, 10 MHz (20 MHz stretch) |
 | rst_n | in | asynchronous reset, active low |
-| length | in | 0 selects 1024 cycles, 1 selects 256 cycles, taken at the start of each conversion |
+| length | in | 0 selects 1024 cycles, 1 selects 256 cycles, captured in cycle 0 of each conversion |
 | code[9:0] | out | count of ones, right-aligned (8-bit results in code[7:0]) |
 | valid | out | high for one clock cycle when code is new |
 | VDDA, VSSA | supply | modulator and reference |
@@ -41,7 +41,7 @@ The clock's high half is phase 1 and its low half phase 2. In phase 1 each sampl
 | 1 | reset again in phase 1, then an idle share with the two bottom plates joined (first) | loads code and holds valid high for this cycle, ignores this cycle's decision |
 | 2 to N - 1 | a share with the reference set by d | counts the decisions that are 1 |
 
-While rst_n is low, rst_int is asserted and the integrator is reset in every phase 2. rst_n is released through a two-flop synchroniser, and valid stays low until the first whole conversion after release. A change of length takes effect at the next conversion.
+While rst_n is low, rst_int is asserted and the integrator is reset in every phase 2. rst_n is released through a two-flop synchroniser, and valid stays low until the first whole conversion after release. length passes a two-flop synchroniser and is captured in cycle 0, so a change that is stable before the rising clock edge that starts cycle N - 1 takes effect at the next conversion, and a later one at the conversion after that.
 
 ## Results
 
@@ -124,7 +124,7 @@ A 256-cycle conversion cost 7.5 to 8.6 minutes a run in that CI run, where eight
 
 ## Using the design
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, Python 3.10 or later with its venv module and access to PyPI, and `signoff`. `make` installs the measurement package with numpy, scipy, pytest and the klayout module into `build/venv` and runs the measurement code from there.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `$FLOW_HOME` (default /opt/orfs/flow), Python 3.11 or later with its venv module and access to PyPI, and `signoff`. `make` installs the measurement package with numpy, scipy, pytest and the klayout module into `build/venv` and runs the measurement code from there.
 
 `signoff` is a required tool. It runs every bench at every corner and holds each figure to the specification, and for the drawn cells it also runs the kit's DRC deck, LVS and extraction. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -140,11 +140,21 @@ Run the tests (unit tests, the own layout rules, then the whole sign-off of ever
 
 | configuration | kind | what it holds |
 |---|---|---|
-| signoff/danpi.toml | models | every row of the specification on transistors, with the comparator and the integrator extracted from their layouts and the clock generator as a schematic |
+| signoff/danpi.toml | models | every row of the specification: the transistor benches with the comparator and the integrator extracted from their layouts and the clock generator as a schematic, the model, the agreement of model and transistors, the logic bench and the OpenROAD flow |
 | signoff/danpi_comparator.toml | analog | the drawn comparator alone: DRC, LVS and its decision time extracted |
 | signoff/danpi_core.toml | analog | the drawn core (integrator and comparator as placed): DRC, LVS and settling extracted |
 
-The kit's LU.b rule and its wide-line spacing rules are also measured by the project's own KLayout scripts in `layout/rules`, which `make layout-rules` runs on the core. Runs at the crossings of the specification's ranges are made by `make crossings` and recorded in doc/crossings.rst.
+The model bench (`python3 -m danpi.model_bench`) simulates the comparator and the integrator at its corner for offset, decision time against overdrive, the noise estimate, A0 from one share and over 110 cycles at both input common modes, settling and the reset, then runs the model for 1024 conversions of 1024 cycles with a -1 dBFS sine near 1 kHz at two seeds and prints the lower SNDR. The agree bench runs both 256-cycle transistor conversions and the model at typical. Other targets run parts on their own:
+
+| target | what it runs |
+|---|---|
+| `make logic` | the self-checking logic bench around the model, and the reset test on the gate netlist |
+| `make flow` | the decimator through the stock OpenROAD flow, timed routed at the slow and fast Liberty corners |
+| `make linearity` | the model's code error over the whole input range at 256 and 1024 cycles, recorded in doc/records/linearity.rst |
+| `make records` | transistor runs too long for CI, each recorded in doc/records/ |
+| `make crossings` | the crossings of the specification's ranges, recorded in doc/crossings.rst |
+| `make layout-rules` | the kit's LU.b and wide-line spacing rules, measured on the core by the project's own KLayout scripts in `layout/rules` |
+| `make plots` | the pictures of the datasheet |
 
 ## Files
 
@@ -154,7 +164,9 @@ The kit's LU.b rule and its wide-line spacing rules are also measured by the pro
 | spice/ | hand-written levels above them (danpi_core, danpi_modulator, danpi) |
 | layout/ | Magic Tcl scripts of the drawn cells, the own rule scripts and the layout picture script |
 | rtl/ | the decimator in SystemVerilog and its synthesis script |
-| benches/ | ngspice testbenches |
+| model/ | the real-number model of the modulator and its testbench |
+| flow/ | the OpenROAD flow's configuration, constraints and script |
+| benches/ | ngspice testbenches, the logic testbenches and the records' configuration |
 | python/danpi/ | measurement code, with its tests in tests/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | design review table, design notes, crossing runs and the core's layout picture (`make plots`) |
+| doc/ | datasheet, design review table, design notes, crossing runs, records and pictures (`make plots`) |

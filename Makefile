@@ -89,7 +89,7 @@ $(BUILD)/crossings/%.log: all
 # Transistor runs too long for CI, each written into doc/records/ with its
 # command and date, failures too (the table is in python/danpi/record.py)
 RECORD_NAMES := common_mode_high_pos common_mode_high_neg common_mode_low_pos \
-  common_mode_low_neg back_to_back charged_high charged_low tight_neg tight_pos
+  common_mode_low_pos_tight common_mode_low_neg back_to_back charged_high charged_low tight_neg tight_pos
 
 records: $(RECORD_NAMES:%=record-%)
 

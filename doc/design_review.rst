@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of danpi was read by reviewers who had no part in it, working concrete cases by hand and with a behavioural model of the loop. The plan was fixed for each finding, and no requirement was eased. A second reading of the plan and the specification added cases 12 to 15. A review of a proposed common-mode lift of the integrator, which is not adopted, added cases 16 to 18. The table keeps each failing case with the test or run that now covers it. Where that test is not built yet, the case stands in ``signoff/pending`` under the key given.
+The plan of danpi was read by reviewers who had no part in it, working concrete cases by hand and with a behavioural model of the loop. The plan was fixed for each finding, and no requirement was eased. A second reading of the plan and the specification added cases 12 to 15. A review of a proposed common-mode lift of the integrator, which is not adopted, added cases 16 to 18. The table keeps each failing case with the test or run that now covers it. Where that test is not built or not met, the case stands in ``signoff/pending`` under the key given.
 
 Findings
 --------
@@ -24,7 +24,7 @@ Findings
      - With the comparator fired on clk's rising edge, ph2d can still be high for 3 ns at slow. A decision that changes d then swaps the rails before the share ends, and 0.5 fC lost per event fails convert_neg.
      - serious
      - The comparator is clocked by ph1, which follows the fall of ph2d. d, first and rst_int are latched in danpi_clkgen while ph1 is high.
-     - The integrator bench prints ``select_margin_ns``, the shortest time from the fall of ph2d to a change of any latched select. The conversion decks do not print it yet (key ``review-select-margin-conversion``).
+     - The integrator bench prints ``select_margin_ns``, the shortest time from the fall of ph2d to a change of any latched select, held to 0.3 ns by a row of the project's own configuration. Every conversion deck writes the latched selects and ph2d over the whole conversion, and its post script prints the same margin over every cycle (``select_margin_ns``, not a row).
    * - 3
      - At fast and +0.9 V the negative bottom plate falls by 1.1 V. With a top path no stronger than the input path its top plate reaches about -0.55 V, and the off ph2 switch drains IN during the decision.
      - serious
@@ -34,17 +34,17 @@ Findings
      - Measured across Cs, a 2 % charge loss moves the settled value by only 0.002 %. The 1 mV band equals the default reltol times the signal, and the default chgtol is 40 % of one share.
      - serious
      - settle_ns is taken on V(IP) - V(IN) against a share ten times longer, with reltol at most 1e-5 and chgtol at most 1e-18 in that deck. Conversion codes must not move at ten times tighter tolerance.
-     - Unit tests of ``danpi.settle`` (an exponential reads 6.9 time constants, a planted 2 % loss is caught, a garbled waveform fails). Both conversions gave the same codes at every corner with ten times tighter tolerances (223 and 80 at tt, 234 and 74 at slow, 214 and 84 at fast; single runs outside CI while designing, design notes, Conversion settings). The second run of the integrator deck at another tolerance and the tolerance check of the conversions are not in CI yet (key ``review-tolerance-runs``).
+     - Unit tests of ``danpi.settle`` (an exponential reads 6.9 time constants, a planted 2 % loss is caught, a garbled waveform fails). Both conversions gave the same codes at every corner with ten times tighter tolerances (223 and 80 at tt, 234 and 74 at slow, 214 and 84 at fast; single runs outside CI while designing, design notes, Conversion settings). The conversions at ten times tighter tolerance are recorded by ``make records`` (doc/records/tight_neg.rst and tight_pos.rst). The model bench measures A0 over cycles at reltol 1e-3 against the integrator bench's 1e-4 (595.6 against 596.7 over 20 cycles at fast, design notes). A second run of the whole integrator deck at another tolerance is not made (key ``review-tolerance-runs``).
    * - 5
      - After an 8 % overload the state is -64 mV. A 1 kOhm reset switch leaves enough for the next -0.45 V conversion to read 84 (+1.7 %). A conversion after power-up or after rst_n mid-conversion starts from any charge, and a false valid can follow the release.
      - serious
      - rst_n asserts rst_int asynchronously. The integrator is reset in phase 2 of cycle 0 and in phase 1 of cycle 1, clearing 64 mV to 0.2 mV at slow. rst_n is released through a two-flop synchroniser and valid waits for a whole conversion.
-     - The integrator bench prints ``reset_residue_mv`` from a 64 mV start. The conversion decks release rst_n in the middle of a cycle. The conversion from charged integrator nodes, the logic bench and the model's overload run are not built yet (key ``review-reset-cases``).
+     - The integrator bench prints ``reset_residue_mv`` from a 64 mV start, and the planted fault ``integrator_reset_width`` (a reset switch drawn at minimum width) must fail that row. The conversion decks release rst_n in the middle of a cycle. ``make records`` runs conversions at slow from IP and IN charged to ±0.3 V and ±32 mV (doc/records/charged_high.rst and charged_low.rst). The logic bench asserts rst_n mid-conversion and releases it mid-cycle, and the model bench prints an overload conversion followed by -0.45 V (``after_overload_error_codes``).
    * - 6
      - rst_int and first changing in the tail of phase 2 let the idle share end on the rails of the cycle-1 decision, which raises the worst sweep error at tt from 0.86 to 1.11 codes.
      - minor
      - The same ph1 latches as finding 2.
-     - Two conversions back to back in one deck are not built yet (key ``review-back-to-back``).
+     - Two conversions back to back in one deck, both codes printed, recorded by ``make records`` (doc/records/back_to_back.rst). The logic bench runs conversions back to back around the model.
    * - 7
      - Off switches leak the held state at fast and 85 C. A conductance of about 1.3 µS per node (1 % a cycle) moves +0.9 V at fast from 214 to 213, and A0 from one share does not show it.
      - serious above about 40 nA a node
@@ -54,7 +54,7 @@ Findings
      - length read live: switching to 256 at cycle 600 of a 1024-cycle conversion reports 127 where 159 is right, and flags it valid.
      - minor
      - length is synchronised and captured once per conversion in cycle 0.
-     - The decimator captures length in cycle 0. The logic bench that changes length mid-conversion is not built yet (key ``logic``).
+     - The decimator captures length in cycle 0. The logic bench changes length mid-conversion and on both edges of cycle 0 and checks every code and valid pulse, and the planted fault ``decimator_length_live`` (length read live) must fail it.
    * - 9
      - Ten transistor conversions and faults on conversion rows put CI at about 36 minutes against 30.
      - serious
@@ -69,12 +69,12 @@ Findings
      - At 1.08 V, A0 = 1150 and 0.5 mV rms noise the 59 dB stretch has no margin.
      - minor
      - Noise budget 0.4 mV rms, A0 975 to 1075.
-     - The model bench at slow with two seeds is not built yet (key ``model``).
+     - The model bench runs two seeds at every corner and prints both SNDRs and the lower as ``sndr_db``.
    * - 12
      - A0 measured with the reference idled by the joined bottom plates leaves IP and IN near 0 V whatever the input common mode. At fast, 85 C and common mode VDDA/2 + 0.1 V the nodes really sit near -0.1 V, where the off switches leak about 12 times more, so an A0 of 900 may really be about 390. Holding first high also resets the integrator every phase 1.
      - serious
      - Leakage is measured with the reference active, as the decay of the difference between two starting states under the same d sequence, at input common mode VDDA/2 ± 0.1 V.
-     - The integrator bench's ``a0_cycles_hicm`` and ``a0_cycles_locm``. Conversions at both common-mode limits are not built yet (key ``review-common-mode-conversions``).
+     - The integrator bench's ``a0_cycles_hicm`` and ``a0_cycles_locm``, and the model bench's A0 over 110 cycles at both common modes. Conversions at fast at both common-mode limits are recorded by ``make records`` (doc/records/common_mode_*.rst). The one at +0.9 V and the low common mode stopped with a time step too small, and its case stands in ``signoff/pending`` (key ``review-common-mode-low-pos``).
    * - 13
      - The extracted comparator is bound on two figures and the drawn core is the comparator with the integrator's switches and capacitors. Cells checked apart pass even when the core swaps IP and IN between them, which makes the drawn loop positive feedback.
      - serious
@@ -99,7 +99,7 @@ Findings
      - A 16-cycle window cannot show A0 over a long conversion. At A0 = 955 a 2 mV state decays by 33.5 µV in 16 cycles, and the whole margin to 900 is 2 µV, the size of reltol times the signal plus vntol and of the kickback of 16 decisions. The slope as built (584 at the high input common mode, 832 at the low one, fast) puts the end of a 1024-cycle conversion below 900.
      - serious
      - The model takes the worst A0 measured over at least 100 cycles at the common mode that the conversion reaches.
-     - The integrator bench still measures over 16 cycles. The model bench that measures A0 from a 2 mV state over at least 100 cycles at both input common modes and every corner is not built yet (key ``review-a0-window``).
+     - The model bench measures A0 from a 2 mV difference of state over 110 cycles at both input common modes and every corner, and the model takes the lower. The integrator bench keeps its 16-cycle window for its own rows.
    * - 18
      - With the lift, floating top plates need an initial condition in every deck: at slow the operating point fails without one, in the conversion, power and agreement decks as well as the integrator bench.
      - minor

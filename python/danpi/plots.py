@@ -32,7 +32,7 @@ def spectrum_plot(codes_path, cycles, vdda, conversions, rate_hz, title, out):
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("power (dBFS)")
     axes.set_ylim(-140, 5)
-    axes.set_title(f"{title}: SNDR {result['sndr_db']:.1f} dB")
+    axes.set_title(f"{title}: SNDR {result['sndr_db']:.1f} dB", fontsize=10)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out)
@@ -55,7 +55,7 @@ def linearity_plot(csv_path, title, out):
         axes.plot(vin, error, ".", markersize=2, label=f"{cycles} cycles")
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("code error (codes)")
-    axes.set_title(title)
+    axes.set_title(title, fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend()
     figure.tight_layout()
@@ -74,8 +74,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         spectrum_plot(args.codes, 1024, args.vdda, 1024, 10e6 / 1024,
-                      f"Model, -1 dBFS, 1024 cycles ({args.run})", args.spectrum_out)
-        linearity_plot(args.linearity, f"Model code error ({args.run})", args.linearity_out)
+                      f"Model, -1 dBFS, 1024 cycles\n{args.run}", args.spectrum_out)
+        linearity_plot(args.linearity, f"Model code error\n{args.run}", args.linearity_out)
     except (OSError, ValueError, spectrum.SpectrumError) as err:
         print(f"plots: {err}", file=sys.stderr)
         return 1

@@ -17,6 +17,9 @@ RECORDS = {
                             "Conversion at +0.9 V, fast, input common mode VDDA/2 - 0.1 V"),
     "common_mode_low_neg": ("convert_neg", "fast", "cm=-0.1",
                             "Conversion at -0.45 V, fast, input common mode VDDA/2 - 0.1 V"),
+    "common_mode_low_pos_tight": (
+        "convert_tight_pos", "fast", "cm=-0.1",
+        "Conversion at +0.9 V, fast, input common mode VDDA/2 - 0.1 V, ten times tighter tolerance"),
     "back_to_back": ("convert_back_to_back", "tt", "",
                      "Two conversions back to back at -0.45 V"),
     "charged_high": ("convert_charged", "slow", "",
@@ -74,7 +77,7 @@ def commit():
 def text(name, title, command, status, figures, output, when, source):
     """The record as reStructuredText."""
     lines = [title, "=" * len(title), "",
-             f"Written by ``python3 -m danpi.record {name}`` from the run of", "",
+             "Written by ``python3 -m danpi.record`` from the run of", "",
              f"   ``{command}``", "",
              f"on {when} ({source}). The command exited with status {status}"
              + ("." if status == 0 else ", so the run failed and its figures may be incomplete."),

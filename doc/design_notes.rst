@@ -179,8 +179,11 @@ Model, logic and flow
 Decision times lost between runs
    The model bench first read the decision times after all six runs, but each ``meas`` result lives in the plot of its own transient, which the next ``reset`` and ``tran`` replace, so every time read as undefined. The offset search also destroys its plots, so the supply could not be read from them either. Each run now prints its figure right after its measure and reads the supply from its own transient.
 
-A0 over 110 cycles at ten minutes a run
-   The A0 runs of the integrator bench use reltol = 1e-4. Over 110 cycles that took about ten minutes a run with other simulations sharing the machine, four runs a corner for the model and agree benches together. At reltol = 1e-3, 20 cycles at fast and the high input common mode read 595.6 against 596.7 at 1e-4, in half the time, so the model's A0 runs use 1e-3. They start from about 2 mV between the two channels.
+A0 over 110 cycles stopped at reltol 1e-3
+   The A0 runs of the integrator bench use reltol = 1e-4, which over 110 cycles takes about five minutes a run. At 1e-3, 20 cycles at fast and the high input common mode read 595.6 against 596.7 in half the time, so the model's A0 runs were first set to 1e-3. In the first CI run with them, the run at slow and the high common mode stopped at 10.4 µs with a time step too small in the clock generator's clkb, and the run at fast and the low common mode at 7.05 µs in rst_int, so the model bench failed at both corners. The runs are back at 1e-4, with vntol = 1e-6 as in the integrator bench.
+
+A0 run stalled in the comparator's latch
+   At reltol = 1e-4 the run at slow and the low common mode then stopped at 4.2 µs in latch_p of a channel's comparator. Both channels took 1 mV with d toggling, so their states swung through the comparator's switching point, and a latch left balanced within a few microvolts stalls the solver. The channels now take -0.9 V and -0.35 V for three shares, which leaves them about 1.6 mV apart, and then -4 mV, which holds both states near +3.6 mV, at least 0.3 mV from the switching point at every decision. Two runs still stopped, at tt and the high common mode at 3.60 µs and at slow and the low common mode at 10.0 µs, in the internal node of a bench buffer, and did so again with minbreak = 1e-12 and with itl4 = 100. With rshunt = 1e12 (1 pS from every node to ground, which takes under 1e-8 of the state a cycle) both ran through and read 930.9 and 950.9, but the run at slow and the high common mode, which had run through without it, then stopped at 9.71 µs in the same buffer. The same run with a 2 ns step limit ran through and read 950.96, against 950.99 from the run without the shunt. The stops follow the time points and not the circuit, so the model bench runs each A0 deck at a 5 ns step limit with the shunt, and a run that stops is run again at 2 ns with the shunt, then at 5 ns with a shunt of 1e15, and prints which attempt gave its figure.
 
 Comparator noise estimate above its budget at fast
    The noise estimate is 0.40 mV rms at tt and 0.29 mV at slow, but 0.58 mV at fast, against the plan's budget of 0.4 mV. At fast and 85 C the input stage integrates for only 1.58 ns (2.05 ns at tt, 2.82 ns at slow) and its white noise density is higher, and the estimate goes as the density over the root of twice the integration time. The model at fast still gives 59.0 dB, so the sndr row holds and only the 59 dB stretch row is missed there. A longer integration needs more capacitance on the ramp nodes or less tail current, which would slow the decisions at slow and means redrawing the comparator. The case stands in the pending list.

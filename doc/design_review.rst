@@ -99,7 +99,7 @@ Findings
      - A 16-cycle window cannot show A0 over a long conversion. At A0 = 955 a 2 mV state decays by 33.5 µV in 16 cycles, and the whole margin to 900 is 2 µV, the size of reltol times the signal plus vntol and of the kickback of 16 decisions. The slope as built (584 at the high input common mode, 832 at the low one, fast) puts the end of a 1024-cycle conversion below 900.
      - serious
      - The model takes the worst A0 measured over at least 100 cycles at the common mode that the conversion reaches.
-     - The model bench measures A0 from a 2 mV difference of state over 110 cycles at both input common modes and every corner, and the model takes the lower. The integrator bench keeps its 16-cycle window for its own rows.
+     - The model bench measures A0 from a difference of state of about 1.6 mV between two channels (both near +3.6 mV, away from the comparator's switching point) over 110 cycles at both input common modes and every corner, and the model takes the lower. The integrator bench keeps its 16-cycle window for its own rows.
    * - 18
      - With the lift, floating top plates need an initial condition in every deck: at slow the operating point fails without one, in the conversion, power and agreement decks as well as the integrator bench.
      - minor

@@ -102,7 +102,7 @@ def test_figures_are_read_and_missing_ones_fail():
 def test_composed_deck_keeps_the_title_and_inlines_includes(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "kit_stdcells", lambda: tmp_path / "cells.spice")
     text = blocks.compose("benches/model_a0.sp", tmp_path / "h.spice", tmp_path / "n.spice",
-                          "set common_mode = 0.1")
+                          blocks.settings_of(0.1, 0))
     lines = text.splitlines()
     assert lines[0].startswith("danpi integrator for the model")
     assert lines[1] == f".include {tmp_path / 'h.spice'}"
@@ -110,7 +110,7 @@ def test_composed_deck_keeps_the_title_and_inlines_includes(tmp_path, monkeypatc
                    for line in lines)
     assert ".subckt danpi_core INP INN IP IN ph1 ph1d ph1db ph2 selhi selhib sello sellob join " \
         "joinb rst" in lines
-    assert lines.index("set common_mode = 0.1") < lines.index("xa clk_src da_src first_src "
+    assert lines.index("set max_step = 5n") < lines.index("xa clk_src da_src first_src "
                                                               "rst_src inpa inna vdda vdrv channel")
 
 
@@ -126,3 +126,51 @@ def test_a_missing_include_fails(tmp_path, monkeypatch):
     (tmp_path / "deck.sp").write_text("title\n.include nowhere.spice\n")
     with pytest.raises(blocks.BlockError):
         blocks.compose("deck.sp", tmp_path / "h.spice", tmp_path / "n.spice")
+
+
+def test_attempts_change_the_solver_settings_in_turn():
+    settings = [blocks.settings_of(-0.1, attempt) for attempt in range(len(blocks.A0_ATTEMPTS))]
+    assert len(set(settings)) == len(settings)
+    assert all(text.startswith("set common_mode = -0.1\n") for text in settings)
+    assert blocks.settings_of(None, 0) == ""
+
+
+def fake_runs(monkeypatch, failures):
+    """Block runs that fail the given number of times for each A0 deck."""
+    calls = []
+    monkeypatch.setattr(blocks, "signoff_inputs", lambda: ("h", "n"))
+    monkeypatch.setattr(blocks, "compose", lambda deck, header, netlist, settings: settings)
+    class Run:
+        def __init__(self, label):
+            self.label = label
+
+        def poll(self):
+            return 0
+
+        def close(self):
+            pass
+
+    monkeypatch.setattr(blocks, "start", lambda label, text, folder: (Run(label), Run(label), None))
+
+    def finish(name, process, log, run_folder, needed):
+        label = process.label
+        calls.append(label)
+        if name.startswith("a0") and sum(call.startswith(name) for call in calls) <= failures:
+            raise blocks.BlockError(f"{label}: time step too small")
+        return {figure: 1.0 for figure in needed}
+
+    monkeypatch.setattr(blocks, "finish", finish)
+    return calls
+
+
+def test_a_failed_a0_run_is_tried_again_at_the_next_setting(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, failures=1)
+    results = blocks.run_all(tmp_path, jobs=2)
+    assert results["a0_hicm"]["attempt"] == 2 and results["a0_locm"]["attempt"] == 2
+    assert "a0_hicm_attempt2" in calls and "a0_hicm_attempt3" not in calls
+
+
+def test_an_a0_run_failing_at_every_setting_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, failures=len(blocks.A0_ATTEMPTS))
+    with pytest.raises(blocks.BlockError):
+        blocks.run_all(tmp_path, jobs=2)

@@ -30,6 +30,10 @@ DECKS = {
 }
 NOISE_DECK = "benches/model_noise.sp"
 
+# Solver settings of the A0 runs, tried in turn. Some long runs stop with a time
+# step too small in a bench buffer at one setting and run through at another.
+A0_ATTEMPTS = (("5n", "1e12"), ("2n", "1e12"), ("5n", "1e15"))
+
 RESET_START_MV = 64.0
 CLOCK_HZ = 10e6
 LONG_CYCLES = 1024
@@ -146,27 +150,46 @@ def finish(name, process, log, run_folder, needed):
     return read_figures(text, needed)
 
 
+def settings_of(common_mode, attempt):
+    """The control block that the runner puts ahead of a deck's body."""
+    if common_mode is None:
+        return ""
+    max_step, shunt = A0_ATTEMPTS[attempt]
+    return f"set common_mode = {common_mode}\nset max_step = {max_step}\nset shunt = {shunt}"
+
+
 def run_all(folder, jobs=3):
-    """Run every block deck, at most jobs at a time, and gather their figures."""
+    """Run every block deck, at most jobs at a time, and gather their figures.
+
+    An A0 run that fails is run again at the next of A0_ATTEMPTS, in a folder
+    of its own, and the figures say which attempt gave them.
+    """
     header, netlist = signoff_inputs()
-    queue = []
-    for name, (deck, common_mode, needed) in DECKS.items():
-        settings = "" if common_mode is None else f"set common_mode = {common_mode}"
-        queue.append((name, compose(deck, header, netlist, settings), needed))
+    queue = [(name, 0) for name in DECKS]
     results = {}
     running = []
     try:
         while queue or running:
             while queue and len(running) < jobs:
-                name, text, needed = queue.pop(0)
-                progress(f"starting {name}")
-                running.append((name, needed) + start(name, text, folder))
-            name, needed, process, log, run_folder = running[0]
-            results[name] = finish(name, process, log, run_folder, needed)
+                name, attempt = queue.pop(0)
+                deck, common_mode, needed = DECKS[name]
+                text = compose(deck, header, netlist, settings_of(common_mode, attempt))
+                label = name if attempt == 0 else f"{name}_attempt{attempt + 1}"
+                progress(f"starting {label}")
+                running.append((name, attempt, needed) + start(label, text, folder))
+            name, attempt, needed, process, log, run_folder = running[0]
+            try:
+                results[name] = finish(name, process, log, run_folder, needed)
+                results[name]["attempt"] = attempt + 1
+            except BlockError as error:
+                if DECKS[name][1] is None or attempt + 1 >= len(A0_ATTEMPTS):
+                    raise
+                progress(f"{error}; trying again with {A0_ATTEMPTS[attempt + 1]}")
+                queue.append((name, attempt + 1))
             running.pop(0)
     finally:
         # Stop the runs still going when one has failed
-        for _, _, process, log, _ in running:
+        for _, _, _, process, log, _ in running:
             if process.poll() is None:
                 process.kill()
                 process.wait()
@@ -324,6 +347,8 @@ def print_figures(results, settle_ns, noise_mv):
     print(f"a0_share = {share['a0_share']:.6g}")
     print(f"a0_cycles_hicm = {results['a0_hicm']['a0_cycles']:.6g}")
     print(f"a0_cycles_locm = {results['a0_locm']['a0_cycles']:.6g}")
+    print(f"a0_attempt_hicm = {results['a0_hicm']['attempt']}")
+    print(f"a0_attempt_locm = {results['a0_locm']['attempt']}")
     print(f"settle_ns = {settle_ns:.6g}")
     print(f"reset_residue_mv = {share['reset_residue_mv']:.6g}")
     print(f"ph1_delay_ns = {share['ph1_delay_ns']:.6g}")

@@ -99,6 +99,238 @@ Characteristics
 Each row is held by ``signoff run signoff/danpi.toml`` at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). The conversions run on transistors with the comparator and the integrator extracted from their layouts and the decimator's gate netlist in Icarus. SNDR is the model's, with its parameters from block simulations at the same corner.
 
 .. characteristics: written by python3 -m danpi.results from a signoff run; do not edit by hand
+
+Figures from the CI run of commit 8e210af on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 1825 s on 8 cores) (SIGNOFF OPEN). Source is signoff's netlist column, or the model where the figure is the model's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - conditions
+     - limit
+     - tt
+     - slow
+     - fast
+     - unit
+     - source
+     - status
+   * - convert_neg
+     - -0.45 V differential, 256 cycles, transistors, decimator included, every corner
+     - at least -0.5, at most 0.5
+     - 0.1225
+     - -0.1471
+     - -0.0134
+     - %
+     - schematic
+     - pass
+   * - convert_pos
+     - +0.9 V differential, 256 cycles, transistors, decimator included, every corner
+     - at least -0.5, at most 0.5
+     - -0.049
+     - 0.098
+     - -0.1693
+     - %
+     - schematic
+     - pass
+   * - convert_neg_20mhz
+     - -0.45 V differential, 256 cycles at 20 MHz, transistors
+     - at least -0.5, at most 0.5
+     - 0.1225
+     - not run
+     - not run
+     - %
+     - schematic
+     - stretch, met
+   * - convert_pos_20mhz
+     - +0.9 V differential, 256 cycles at 20 MHz, transistors
+     - at least -0.5, at most 0.5
+     - -0.049
+     - not run
+     - not run
+     - %
+     - schematic
+     - stretch, met
+   * - sndr
+     - real-number model with parameters from block simulations at the same corner
+     - at least 55
+     - 59.66
+     - 60.26
+     - 58.98
+     - dB
+     - model
+     - pass
+   * - agree_neg
+     - model code minus transistor code at -0.45 V
+     - at least -1, at most 1
+     - 0
+     - not run
+     - not run
+     - codes
+     - schematic
+     - pass
+   * - agree_pos
+     - model code minus transistor code at +0.9 V
+     - at least -1, at most 1
+     - 0
+     - not run
+     - not run
+     - codes
+     - schematic
+     - pass
+   * - power
+     - modulator at 10 MHz, clock generation included, from a transient
+     - at most 20
+     - 5.377
+     - not run
+     - not run
+     - uW
+     - schematic
+     - pass
+   * - decision_up
+     - clock edge to latched decision, input 1 mV above the offset
+     - at most 10
+     - 2.31
+     - 3.406
+     - 1.771
+     - ns
+     - schematic
+     - pass
+   * - decision_down
+     - clock edge to latched decision, input 1 mV below the offset
+     - at most 10
+     - 2.448
+     - 3.65
+     - 1.864
+     - ns
+     - schematic
+     - pass
+   * - offset_nominal
+     - extracted comparator's offset without mismatch
+     - at least -0.8, at most 0.8
+     - -0.08933
+     - -0.05179
+     - -0.1194
+     - mV
+     - schematic
+     - pass
+   * - offset_sigma
+     - input-referred offset, sigma over fixed-seed mismatch samples
+     - at most 4
+     - 1.976
+     - 1.965
+     - 2.036
+     - mV
+     - schematic
+     - pass
+   * - settle
+     - charge sharing to 0.1 % of the step; the specification names the slow corner, the row holds at all three
+     - at most 50
+     - 8.644
+     - 10.32
+     - 7.999
+     - ns
+     - schematic
+     - pass
+   * - a0_share
+     - A0 from one share, parasitics included
+     - at least 975, at most 1075
+     - 1040
+     - 1034
+     - 1036
+     - 
+     - schematic
+     - pass
+   * - a0_cycles_hicm
+     - A0 over whole cycles with leakage, input common mode VDDA/2 + 0.1 V
+     - at least 900
+     - 936.6
+     - 950.6
+     - 600.8
+     - 
+     - schematic
+     - fail
+   * - a0_cycles_locm
+     - A0 over whole cycles with leakage, input common mode VDDA/2 - 0.1 V
+     - at least 900
+     - 942.3
+     - 951.6
+     - 811.8
+     - 
+     - schematic
+     - fail
+   * - reset_residue
+     - state left by the reset sequence from 64 mV
+     - at most 0.2
+     - 0.001211
+     - 0.02137
+     - 0.0007056
+     - mV
+     - schematic
+     - pass
+   * - flow_setup_slow
+     - worst setup slack at the slow library corner, 5 % derate, routed
+     - at least 0
+     - 14.78
+     - not run
+     - not run
+     - ns
+     - configured
+     - pass
+   * - flow_hold_slow
+     - worst hold slack at the slow library corner, 5 % derate, routed
+     - at least 0
+     - 0.3622
+     - not run
+     - not run
+     - ns
+     - configured
+     - pass
+   * - flow_setup_fast
+     - worst setup slack at the fast library corner, 5 % derate, routed
+     - at least 0
+     - 14.8
+     - not run
+     - not run
+     - ns
+     - configured
+     - pass
+   * - flow_hold_fast
+     - worst hold slack at the fast library corner, 5 % derate, routed
+     - at least 0
+     - 0.1244
+     - not run
+     - not run
+     - ns
+     - configured
+     - pass
+   * - flow_route
+     - detailed-routing violations in the final database
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - 
+     - configured
+     - pass
+   * - logic_bench
+     - self-checking bench of conversion control and decimator around the model
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - 
+     - configured
+     - pass
+   * - logic_reset
+     - outputs still unknown after reset, in Icarus
+     - at most 0
+     - 0
+     - not run
+     - not run
+     - 
+     - configured
+     - pass
+
 .. end of characteristics
 
 Model
@@ -108,7 +340,59 @@ The real-number model (``model/danpi_model.sv``) runs with the decimator's RTL i
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis, so the input stage is held at its integrating point (clk high, the ramp nodes at the voltage where the latch takes over), its input-referred noise density is taken from ``.noise``, and the density is integrated through the boxcar window of the integration time, from the rate of a 1024-cycle conversion up. The latch's own noise is not included.
 
-.. model figures: filled in from the run that the characteristics name
+The model bench printed these figures in the CI run of commit 8e210af. A0 over cycles is from a difference of about 1.6 mV between two channels over 110 cycles, and the model takes the lower of the two common modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - comparator offset, extracted, no mismatch (mV)
+     - -0.089
+     - -0.052
+     - -0.119
+   * - decision time at 1 mV, slower sign (ns)
+     - 2.45
+     - 3.65
+     - 1.86
+   * - decision time at 30 µV, slower sign (ns)
+     - 2.66
+     - 4.58
+     - 1.99
+   * - integration time of the input stage (ns)
+     - 2.05
+     - 2.82
+     - 1.58
+   * - comparator noise, estimate (mV rms)
+     - 0.40
+     - 0.29
+     - 0.58
+   * - A0 from one share
+     - 1040
+     - 1034
+     - 1036
+   * - A0 over 110 cycles, common mode VDDA/2 + 0.1 V
+     - 931
+     - 951
+     - 567
+   * - A0 over 110 cycles, common mode VDDA/2 - 0.1 V
+     - 940
+     - 951
+     - 903
+   * - SNDR, -1 dBFS, 1024 cycles, seeds 1 and 2 (dB)
+     - 59.88, 59.66
+     - 60.29, 60.26
+     - 58.98, 59.01
+   * - code at -0.45 V after a conversion at 1.08 VDDA, 256 cycles (ideal 79.69, 74.38, 84.03)
+     - 80
+     - 74
+     - 84
+
+The noise estimate at fast is above the plan's budget of 0.4 mV, and the 59 dB stretch goal is missed there by 0.02 dB. The model's code error over the whole input range at typical is at most 1.03 codes (0.40 % of span) at 256 cycles and 2.0 codes (0.20 %) at 1024 cycles, at an input of exactly -VDDA (records/linearity.rst). Its gain at 1024 cycles is about 0.2 % low, from the leakage that A0 over cycles carries.
+
+Against the transistors at typical the model gives the same codes, 80 at -0.45 V and 223 at +0.9 V (agree bench, same run).
 
 Curves
 ------
@@ -124,4 +408,4 @@ The model's code error over the whole input range at 256 and 1024 cycles is reco
 Decimator
 ---------
 
-The decimator holds 40 flip-flops: a reset synchroniser, a length synchroniser, the captured length, a 10-bit cycle counter, a 10-bit ones counter, the 10-bit output register and valid. It samples d on the falling clock edge and changes rst_int and first on the rising edge. The kit's stock OpenROAD flow takes it to a routed layout with a 20 MHz clock and a 5 % derate (``make flow``), and its logic bench and reset test run by ``make logic``.
+The decimator holds 40 flip-flops: a reset synchroniser, a length synchroniser, the captured length, a 10-bit cycle counter, a 10-bit ones counter, the 10-bit output register and valid. It samples d on the falling clock edge and changes rst_int and first on the rising edge. The kit's stock OpenROAD flow takes it to a routed layout with a 20 MHz clock and a 5 % derate (``make flow``). In the CI run of commit 8e210af the worst setup slack was 14.78 ns at the slow Liberty corner and 14.80 ns at the fast one, the worst hold slack 0.36 ns and 0.12 ns, with no routing violation. The logic bench around the model (13 cases, both lengths, length changed mid-conversion and on the edges of cycle 0, rst_n asserted mid-conversion, conversions back to back, inputs beyond full scale) found no failure, and the reset test on the gate netlist found no unknown output (``make logic``).

@@ -186,10 +186,10 @@ A0 run stalled in the comparator's latch
    At reltol = 1e-4 the run at slow and the low common mode then stopped at 4.2 µs in latch_p of a channel's comparator. Both channels took 1 mV with d toggling, so their states swung through the comparator's switching point, and a latch left balanced within a few microvolts stalls the solver. The channels now take -0.9 V and -0.35 V for three shares, which leaves them about 1.6 mV apart, and then -4 mV, which holds both states near +3.6 mV, at least 0.3 mV from the switching point at every decision. Two runs still stopped, at tt and the high common mode at 3.60 µs and at slow and the low common mode at 10.0 µs, in the internal node of a bench buffer, and did so again with minbreak = 1e-12 and with itl4 = 100. With rshunt = 1e12 (1 pS from every node to ground, which takes under 1e-8 of the state a cycle) both ran through and read 930.9 and 950.9, but the run at slow and the high common mode, which had run through without it, then stopped at 9.71 µs in the same buffer. The same run with a 2 ns step limit ran through and read 950.96, against 950.99 from the run without the shunt. The stops follow the time points and not the circuit, so the model bench runs each A0 deck at a 5 ns step limit with the shunt, and a run that stops is run again at 2 ns with the shunt, then at 5 ns with a shunt of 1e15, and prints which attempt gave its figure.
 
 Comparator noise estimate above its budget at fast
-   The noise estimate is 0.40 mV rms at tt and 0.29 mV at slow, but 0.58 mV at fast, against the plan's budget of 0.4 mV. At fast and 85 C the input stage integrates for only 1.58 ns (2.05 ns at tt, 2.82 ns at slow) and its white noise density is higher, and the estimate goes as the density over the root of twice the integration time. The model at fast still gives 59.0 dB, so the sndr row holds and only the 59 dB stretch row is missed there. A longer integration needs more capacitance on the ramp nodes or less tail current, which would slow the decisions at slow and means redrawing the comparator. The case stands in the pending list.
+   In the CI run of commit 8e210af the noise estimate is 0.40 mV rms at tt and 0.29 mV at slow, but 0.58 mV at fast, against the plan's budget of 0.4 mV. At fast and 85 C the input stage integrates for only 1.58 ns (2.05 ns at tt, 2.82 ns at slow) and its white noise density is higher, and the estimate goes as the density over the root of twice the integration time. The model at fast still gives 59.0 dB, so the sndr row holds and only the 59 dB stretch row is missed there. A longer integration needs more capacitance on the ramp nodes or less tail current, which would slow the decisions at slow and means redrawing the comparator. The case stands in the pending list.
 
 A0 over cycles at fast over 110 cycles
-   Over 110 cycles the extracted integrator reads A0 of about 566 at fast and the high input common mode (904 at the low one), a little below the 600 of the integrator bench's 16-cycle window, because the common mode of IP and IN sinks further below VSSA as the cycles go on. The model takes the lower value, and the model at fast gives 59.0 dB.
+   Over 110 cycles the model bench reads A0 of 567 at fast and the high input common mode and 903 at the low one (CI run of commit 8e210af), below the 601 and 812 of the integrator bench's 16-cycle window at the high common mode and above it at the low one. The two benches differ in window, starting state and input, and the cause of the difference was not traced. The model takes the lower value, and gives 59.0 dB at fast.
 
 Length captured a conversion late
    The logic bench showed that a change of length is captured in cycle 0 from the second synchroniser stage, which took its value at the rising edge that starts cycle N - 1. A change after that edge reaches the conversion after next. The decimator is right to do so (the synchroniser is needed), and the README and the datasheet now say when a change takes effect.

@@ -46,15 +46,15 @@ While rst_n is low, rst_int is asserted and the integrator is reset in every pha
 ## Results
 
 <!-- results table: written by python3 -m danpi.results from a signoff run; do not edit by hand -->
-Figures from the CI run of commit 36d9c37 on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 1092 s on 8 cores). Verdicts of that run: danpi SIGNOFF OPEN, danpi_comparator SIGNOFF PASS, danpi_core SIGNOFF PASS. The netlist column is signoff's: layout where the figure's run simulated every cell of the project extracted from its layout, schematic where any cell of the run was simulated from its schematic.
+Figures from the CI run of commit 8e210af on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 1825 s on 8 cores). Verdicts of that run: danpi SIGNOFF OPEN, danpi_comparator SIGNOFF PASS, danpi_core SIGNOFF PASS. The netlist column is signoff's: layout where the figure's run simulated every cell of the project extracted from its layout, schematic where any cell of the run was simulated from its schematic.
 
 | configuration | row | limit | unit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|---|---|
 | danpi | a0_cycles_hicm | at least 900 |  | 936.6 | 950.6 | 600.8 | schematic | fail |
 | danpi | a0_cycles_locm | at least 900 |  | 942.3 | 951.6 | 811.8 | schematic | fail |
 | danpi | a0_share | at least 975, at most 1075 |  | 1040 | 1034 | 1036 | schematic | pass |
-| danpi | agree_neg |  |  | not run | not run | not run |  | fail |
-| danpi | agree_pos |  |  | not run | not run | not run |  | fail |
+| danpi | agree_neg | at least -1, at most 1 | codes | 0 | not run | not run | schematic | pass |
+| danpi | agree_pos | at least -1, at most 1 | codes | 0 | not run | not run | schematic | pass |
 | danpi | convert_neg | at least -0.5, at most 0.5 | % | 0.1225 | -0.1471 | -0.0134 | schematic | pass |
 | danpi | convert_neg_20mhz | at least -0.5, at most 0.5 | % | 0.1225 | not run | not run | schematic | stretch, met |
 | danpi | convert_neg_tt | at least -0.5, at most 0.5 | % | 0.1225 | not run | not run | schematic | pass |
@@ -63,13 +63,13 @@ Figures from the CI run of commit 36d9c37 on a clean clone with an empty HOME (b
 | danpi | convert_pos_tt | at least -0.5, at most 0.5 | % | -0.049 | not run | not run | schematic | pass |
 | danpi | decision_down | at most 10 | ns | 2.448 | 3.65 | 1.864 | schematic | pass |
 | danpi | decision_up | at most 10 | ns | 2.31 | 3.406 | 1.771 | schematic | pass |
-| danpi | flow_hold_fast |  |  | not run | not run | not run |  | fail |
-| danpi | flow_hold_slow |  |  | not run | not run | not run |  | fail |
-| danpi | flow_route |  |  | not run | not run | not run |  | fail |
-| danpi | flow_setup_fast |  |  | not run | not run | not run |  | fail |
-| danpi | flow_setup_slow |  |  | not run | not run | not run |  | fail |
-| danpi | logic_bench |  |  | not run | not run | not run |  | fail |
-| danpi | logic_reset |  |  | not run | not run | not run |  | fail |
+| danpi | flow_hold_fast | at least 0 | ns | 0.1244 | not run | not run | configured | pass |
+| danpi | flow_hold_slow | at least 0 | ns | 0.3622 | not run | not run | configured | pass |
+| danpi | flow_route | at most 0 |  | 0 | not run | not run | configured | pass |
+| danpi | flow_setup_fast | at least 0 | ns | 14.8 | not run | not run | configured | pass |
+| danpi | flow_setup_slow | at least 0 | ns | 14.78 | not run | not run | configured | pass |
+| danpi | logic_bench | at most 0 |  | 0 | not run | not run | configured | pass |
+| danpi | logic_reset | at most 0 |  | 0 | not run | not run | configured | pass |
 | danpi | loop_sign_down | at least 1 |  | 1 | 1 | 1 | schematic | pass |
 | danpi | loop_sign_up | at least 1 |  | 1 | 1 | 1 | schematic | pass |
 | danpi | loop_state | at most 2.5 | mV | 1.062 | not run | not run | schematic | pass |
@@ -81,8 +81,8 @@ Figures from the CI run of commit 36d9c37 on a clean clone with an empty HOME (b
 | danpi | reset_residue | at most 0.2 | mV | 0.001211 | 0.02137 | 0.0007056 | schematic | pass |
 | danpi | select_margin | at least 0.3 | ns | 1.315 | 1.577 | 1.195 | schematic | pass |
 | danpi | settle | at most 50 | ns | 8.644 | 10.32 | 7.999 | schematic | pass |
-| danpi | sndr |  |  | not run | not run | not run |  | fail |
-| danpi | sndr_stretch |  |  | not run | not run | not run |  | stretch, not measured |
+| danpi | sndr | at least 55 | dB | 59.66 | 60.26 | 58.98 | schematic | pass |
+| danpi | sndr_stretch | at least 59 | dB | 59.66 | 60.26 | 58.98 | schematic | stretch, missed |
 | danpi | top_plate_n | at least -0.2 | V | -0.1085 | -0.0868 | -0.1297 | schematic | pass |
 | danpi | top_plate_p | at least -0.2 | V | -0.1101 | -0.08795 | -0.1317 | schematic | pass |
 | danpi_comparator | corners | tt, slow, fast |  |  |  |  |  | pass |
@@ -99,28 +99,32 @@ Figures from the CI run of commit 36d9c37 on a clean clone with an empty HOME (b
 | danpi_core | lvs | danpi_core | pass | 60 devices and 19 ports match |
 | danpi_core | pex | danpi_core | pass | 382.4 fF and 0 resistors of wiring in build/signoff/danpi_core/netlists/danpi_core.spice |
 
-Minutes of each bench at each corner in that run, from the times of each run's deck and log files. Every ngspice run is on one thread, so with no more runs than cores each reads as its CPU time. Mismatch samples are summed.
+Minutes of each bench at each corner in that run, from the times of each run's deck (or command line) and log files. Every ngspice run is on one thread, so a deck's minutes read as its CPU time when no more runs than cores share the machine. The model and agree benches run up to four simulations at once and the flow runs on two cores, so theirs are wall minutes. Mismatch samples are summed.
 
 | configuration | bench | tt | slow | fast |
 |---|---|---|---|---|
-| danpi | comparator | 6.1 | 6.5 | 6.1 |
-| danpi | convert20_neg | 7.7 |  |  |
-| danpi | convert20_pos | 7.8 |  |  |
-| danpi | convert_neg | 8.1 | 8.6 | 7.7 |
-| danpi | convert_pos | 7.8 | 8.3 | 7.5 |
-| danpi | integrator | 2.4 | 2.8 | 2.3 |
-| danpi | power | 1.1 |  |  |
+| danpi | agree | 10.8 |  |  |
+| danpi | comparator | 6.3 | 6.3 | 6.1 |
+| danpi | convert20_neg | 8.9 |  |  |
+| danpi | convert20_pos | 8.3 |  |  |
+| danpi | convert_neg | 8.6 | 9.6 | 8.3 |
+| danpi | convert_pos | 8.6 | 9.0 | 8.8 |
+| danpi | flow | 1.9 |  |  |
+| danpi | integrator | 4.6 | 5.0 | 4.8 |
+| danpi | logic | 0.0 |  |  |
+| danpi | model | 8.7 | 12.3 | 8.6 |
+| danpi | power | 2.3 |  |  |
 | danpi_comparator | comparator | 0.2 | 0.2 | 0.2 |
-| danpi_core | integrator | 0.4 | 0.5 | 0.4 |
+| danpi_core | integrator | 0.5 | 0.5 | 0.5 |
 
-The bench runs add up to 92.8 minutes. make check used 102.1 CPU minutes in all, summed over every process it ran (builds, tests, layout checks, simulations and planted faults), as CI printed it.
+The bench runs add up to 149.9 minutes. make check used 181.2 CPU minutes in all, summed over every process it ran (builds, tests, layout checks, simulations and planted faults), as CI printed it.
 <!-- end of results table -->
 
-In signoff/danpi.toml the clock generator has no layout, so signoff marks its figures schematic. The comparator and the integrator are extracted from their layouts in every run of that configuration (the decision times there agree within 0.01 ns with those of the drawn comparator alone), and the clock generator and the kit's buffers around the benches are simulated from their schematics. Wire loads of the clock generator and of the core's ph1 route are estimated in its schematic.
+In signoff/danpi.toml the clock generator has no layout, so signoff marks its figures schematic. The comparator and the integrator are extracted from their layouts in every run of that configuration (the decision times there agree within 0.01 ns with those of the drawn comparator alone), and the clock generator and the kit's buffers around the benches are simulated from their schematics. Wire loads of the clock generator and of the core's ph1 route are estimated in its schematic. The sndr row is the model's, with its parameters from the model bench's own block simulations at each corner, and the agreement rows compare the model with the two transistor conversions at typical.
 
-Rows that fail are listed in `signoff/pending` with their reasons: A0 over whole cycles misses 900 at the fast corner (switch leakage on the integrator nodes, after three recorded attempts), and the model, agreement, logic and flow rows have no bench yet. The 20 MHz rows are stretch rows and gate nothing. The pending list also holds the crossing at slow and hot where the latest phase edge comes 3.40 ns after clk (doc/crossings.rst) and the conversion's CPU time.
+Rows that fail are listed in `signoff/pending` with their reasons: A0 over whole cycles misses 900 at the fast corner (switch leakage on the integrator nodes, after three recorded attempts), while the conversion rows hold there and the model, which takes the lower A0 over 110 cycles (567 at fast), gives 59.0 dB. The 20 MHz rows and the 59 dB SNDR row are stretch rows and gate nothing; the 59 dB row is met at tt (59.7 dB) and slow (60.3 dB) and missed at fast (59.0 dB). The pending list also holds the comparator noise estimate at fast (0.58 mV against the 0.4 mV budget), the crossing at slow and hot where the latest phase edge comes 3.40 ns after clk (doc/crossings.rst), a recorded common-mode conversion that stopped with a time step too small, the integrator deck at a second tolerance, and the conversion's CPU time.
 
-A 256-cycle conversion cost 7.5 to 8.6 minutes a run in that CI run, where eight runs shared eight cores, 9.1 minutes for `make convert` alone on a fresh clone (commit 20abe8d, tt, +0.9 V, code 223), and 433 to 482 CPU seconds in the A/B runs of the design notes (Conversion settings), so the figure moves by about a fifth from run to run on this machine. That is over the 6 minutes aimed at; make check took 18 minutes on 8 cores and 102 CPU minutes in all, within the 25 minutes and 200 CPU minutes aimed at.
+A 256-cycle conversion cost 8.3 to 9.6 minutes a run in that CI run, where more runs than cores shared the machine, 9.1 minutes for `make convert` alone on a fresh clone (commit 20abe8d, tt, +0.9 V, code 223), and 433 to 482 CPU seconds in the A/B runs of the design notes (Conversion settings). That is over the 6 minutes aimed at. make check took 30.4 minutes on 8 cores and 181.2 CPU minutes in all, against the 30 minutes and 200 CPU minutes aimed at, so the two 20 MHz conversions stay in CI. The model and agree benches' A0 runs take about five minutes each, and a run that stops with a time step too small is run again at another step limit (design notes, A0 run stalled in the comparator's latch), which added one A0 run at slow in that CI run.
 
 ## Using the design
 

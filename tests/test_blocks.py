@@ -174,3 +174,30 @@ def test_an_a0_run_failing_at_every_setting_fails(monkeypatch, tmp_path):
     fake_runs(monkeypatch, failures=len(blocks.A0_ATTEMPTS))
     with pytest.raises(blocks.BlockError):
         blocks.run_all(tmp_path, jobs=2)
+
+
+def test_stop_kills_only_the_runs_still_going():
+    class Process:
+        def __init__(self, running):
+            self.running, self.killed = running, False
+
+        def poll(self):
+            return None if self.running else 0
+
+        def kill(self):
+            self.killed = True
+
+        def wait(self):
+            self.running = False
+
+    class Log:
+        closed = False
+
+        def close(self):
+            self.closed = True
+
+    going, ended = Process(True), Process(False)
+    logs = [Log(), Log()]
+    blocks.stop([(going, logs[0], None), (ended, logs[1], None)])
+    assert going.killed and not ended.killed
+    assert all(log.closed for log in logs)

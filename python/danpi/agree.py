@@ -29,23 +29,20 @@ def main():
                                          folder)
         try:
             results, settle_ns, noise_mv = blocks.simulate(folder / "blocks")
-        except blocks.BlockError:
-            for process, log, _ in running.values():
-                process.kill()
-                process.wait()
-                log.close()
-            raise
-        blocks.print_figures(results, settle_ns, noise_mv)
+            blocks.print_figures(results, settle_ns, noise_mv)
 
-        # Read the transistor codes
-        transistor = {}
-        for name, (process, log, run_path) in running.items():
-            blocks.finish(f"convert_{name}", process, log, run_path, ())
-            text = (run_path / "run.log").read_text(encoding="utf-8", errors="replace")
-            figures = codes.read_figures(text)
-            if figures["valid_count"] < 1:
-                raise blocks.BlockError(f"convert_{name}: no valid pulse was seen")
-            transistor[name] = int(figures["code"])
+            # Read the transistor codes
+            transistor = {}
+            for name, (process, log, run_path) in running.items():
+                blocks.finish(f"convert_{name}", process, log, run_path, ())
+                text = (run_path / "run.log").read_text(encoding="utf-8", errors="replace")
+                figures = codes.read_figures(text)
+                if figures["valid_count"] < 1:
+                    raise blocks.BlockError(f"convert_{name}: no valid pulse was seen")
+                transistor[name] = int(figures["code"])
+        finally:
+            # Stop a conversion still going when anything before has failed
+            blocks.stop(running.values())
 
         # Run the model at the same inputs
         parameters = model_parameters(results, settle_ns, noise_mv, vdd, SEED)

@@ -188,13 +188,17 @@ def run_all(folder, jobs=3):
                 queue.append((name, attempt + 1))
             running.pop(0)
     finally:
-        # Stop the runs still going when one has failed
-        for _, _, _, process, log, _ in running:
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+        stop([entry[3:] for entry in running])
     return results
+
+
+def stop(runs):
+    """Stop the runs still going, given as (process, log, folder), and close their logs."""
+    for process, log, _ in runs:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        log.close()
 
 
 def run_noise(folder, ramp_trip_v):

@@ -201,3 +201,20 @@ def test_stop_kills_only_the_runs_still_going():
     blocks.stop([(going, logs[0], None), (ended, logs[1], None)])
     assert going.killed and not ended.killed
     assert all(log.closed for log in logs)
+
+
+def test_parameters_are_the_models_plusargs():
+    from danpi import model
+    results = {
+        "comparator": {"offset_mv": -0.09, "decision_up_0": 1.8, "decision_down_0": 1.9,
+                       "decision_up_1": 2.3, "decision_down_1": 2.4, "decision_up_2": 2.6,
+                       "decision_down_2": 2.5},
+        "share": {"a0_share": 1040.0, "reset_residue_mv": 0.032, "ph1_delay_ns": 2.0},
+        "a0_hicm": {"a0_cycles": 930.0}, "a0_locm": {"a0_cycles": 940.0},
+    }
+    parameters = blocks.parameters(results, 8.0, 0.4, 7)
+    assert set(parameters) == set(model.PARAMETERS)
+    assert parameters["a0_cycles"] == 930.0
+    assert parameters["reset_fraction"] == pytest.approx(0.032 / 64)
+    assert parameters["settle_error"] == pytest.approx(1e-3 ** (48.0 / 8.0))
+    assert parameters["decision_ns"] == 2.4 and parameters["decision_min_ns"] == 1.8

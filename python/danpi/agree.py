@@ -3,7 +3,7 @@
 import sys
 
 from danpi import blocks, codes, model
-from danpi.model_bench import corner_supply, model_parameters, progress, run_folder
+from danpi.model_bench import corner_supply, progress, run_folder
 
 CONVERSIONS = {"neg": ("benches/convert_neg.sp", -0.45), "pos": ("benches/convert_pos.sp", 0.9)}
 CYCLES = 256
@@ -45,7 +45,7 @@ def main():
             blocks.stop(running.values())
 
         # Run the model at the same inputs
-        parameters = model_parameters(results, settle_ns, noise_mv, vdd, SEED)
+        parameters = blocks.parameters(results, settle_ns, noise_mv, SEED)
         vvp = model.build(folder / "model")
         for name, (_, vin) in CONVERSIONS.items():
             stimulus = {"input": "dc", "vdda_v": vdd, "vin_v": vin}

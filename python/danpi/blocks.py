@@ -294,7 +294,7 @@ def settle_error(settle_ns, share_ns):
     return 1e-3 ** (share_ns / settle_ns)
 
 
-def parameters(results, settle_ns, noise_mv, vdd, seed, clock_hz=CLOCK_HZ):
+def parameters(results, settle_ns, noise_mv, seed, clock_hz=CLOCK_HZ):
     """Model parameters from the block figures."""
     comparator = results["comparator"]
     decisions = decision_times(comparator)
@@ -313,7 +313,6 @@ def parameters(results, settle_ns, noise_mv, vdd, seed, clock_hz=CLOCK_HZ):
         "decision_min_ns": decisions["decision_100mv_ns"],
         "ph1_delay_ns": share["ph1_delay_ns"],
         "reset_fraction": share["reset_residue_mv"] / RESET_START_MV,
-        "vdda_v": vdd,
     }
 
 

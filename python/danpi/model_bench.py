@@ -40,13 +40,6 @@ def run_folder():
     return Path(folder)
 
 
-def model_parameters(results, settle_ns, noise_mv, vdd, seed):
-    """The model's plusargs from the block figures, without the supply."""
-    parameters = blocks.parameters(results, settle_ns, noise_mv, vdd, seed)
-    del parameters["vdda_v"]
-    return parameters
-
-
 def sine_sndr(vvp, parameters, vdd, folder, seed):
     """SNDR of a -1 dBFS sine near 1 kHz over 1024 conversions of 1024 cycles."""
     rate_hz = 1e9 / (model.CLOCK_NS * LONG_CYCLES)
@@ -84,7 +77,7 @@ def main():
               file=sys.stderr)
 
         # Model with those parameters
-        parameters = model_parameters(results, settle_ns, noise_mv, vdd, SEEDS[0])
+        parameters = blocks.parameters(results, settle_ns, noise_mv, SEEDS[0])
         for name, value in parameters.items():
             progress(f"{name} = {value:.6g}")
         vvp = model.build(folder / "model")

@@ -100,7 +100,7 @@ Each row is held by ``signoff run signoff/danpi.toml`` at the corners tt (1.2 V,
 
 .. characteristics: written by python3 -m danpi.results from a signoff run; do not edit by hand
 
-Figures from the CI run of commit 8e210af on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 1825 s on 8 cores) (SIGNOFF OPEN). Source is signoff's netlist column, or the model where the figure is the model's.
+Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 1725 s on 8 cores) (SIGNOFF OPEN). Source is signoff's netlist column, or the model where the figure is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -340,7 +340,7 @@ The real-number model (``model/danpi_model.sv``) runs with the decimator's RTL i
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis, so the input stage is held at its integrating point (clk high, the ramp nodes at the voltage where the latch takes over), its input-referred noise density is taken from ``.noise``, and the density is integrated through the boxcar window of the integration time, from the rate of a 1024-cycle conversion up. The latch's own noise is not included.
 
-The model bench printed these figures in the CI run of commit 8e210af. A0 over cycles is from a difference of about 1.6 mV between two channels over 110 cycles, and the model takes the lower of the two common modes.
+The model bench printed these figures in the CI run of commit 8b72e16. A0 over cycles is from a difference of about 1.6 mV between two channels over 110 cycles, and the model takes the lower of the two common modes.
 
 .. list-table::
    :header-rows: 1
@@ -408,4 +408,4 @@ The model's code error over the whole input range at 256 and 1024 cycles is reco
 Decimator
 ---------
 
-The decimator holds 40 flip-flops: a reset synchroniser, a length synchroniser, the captured length, a 10-bit cycle counter, a 10-bit ones counter, the 10-bit output register and valid. It samples d on the falling clock edge and changes rst_int and first on the rising edge. The kit's stock OpenROAD flow takes it to a routed layout with a 20 MHz clock and a 5 % derate (``make flow``). In the CI run of commit 8e210af the worst setup slack was 14.78 ns at the slow Liberty corner and 14.80 ns at the fast one, the worst hold slack 0.36 ns and 0.12 ns, with no routing violation. The logic bench around the model (13 cases, both lengths, length changed mid-conversion and on the edges of cycle 0, rst_n asserted mid-conversion, conversions back to back, inputs beyond full scale) found no failure, and the reset test on the gate netlist found no unknown output (``make logic``).
+The decimator holds 40 flip-flops: a reset synchroniser, a length synchroniser, the captured length, a 10-bit cycle counter, a 10-bit ones counter, the 10-bit output register and valid. It samples d on the falling clock edge and changes rst_int and first on the rising edge. The kit's stock OpenROAD flow takes it to a routed layout with a 20 MHz clock and a 5 % derate (``make flow``). In the CI run of commit 8b72e16 the worst setup slack was 14.78 ns at the slow Liberty corner and 14.80 ns at the fast one, the worst hold slack 0.36 ns and 0.12 ns, with no routing violation. The logic bench around the model (13 cases, both lengths, length changed mid-conversion and on the edges of cycle 0, rst_n asserted mid-conversion, conversions back to back, inputs beyond full scale) found no failure, and the reset test on the gate netlist found no unknown output (``make logic``).

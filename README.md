@@ -46,7 +46,7 @@ While rst_n is low, rst_int is asserted and the integrator is reset in every pha
 ## Results
 
 <!-- results table: written by python3 -m danpi.results from a signoff run; do not edit by hand -->
-Figures from the CI run of commit 8e210af on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 1825 s on 8 cores). Verdicts of that run: danpi SIGNOFF OPEN, danpi_comparator SIGNOFF PASS, danpi_core SIGNOFF PASS. The netlist column is signoff's: layout where the figure's run simulated every cell of the project extracted from its layout, schematic where any cell of the run was simulated from its schematic.
+Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 1725 s on 8 cores). Verdicts of that run: danpi SIGNOFF OPEN, danpi_comparator SIGNOFF PASS, danpi_core SIGNOFF PASS. The netlist column is signoff's: layout where the figure's run simulated every cell of the project extracted from its layout, schematic where any cell of the run was simulated from its schematic.
 
 | configuration | row | limit | unit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -103,28 +103,28 @@ Minutes of each bench at each corner in that run, from the times of each run's d
 
 | configuration | bench | tt | slow | fast |
 |---|---|---|---|---|
-| danpi | agree | 10.8 |  |  |
-| danpi | comparator | 6.3 | 6.3 | 6.1 |
-| danpi | convert20_neg | 8.9 |  |  |
-| danpi | convert20_pos | 8.3 |  |  |
-| danpi | convert_neg | 8.6 | 9.6 | 8.3 |
-| danpi | convert_pos | 8.6 | 9.0 | 8.8 |
-| danpi | flow | 1.9 |  |  |
-| danpi | integrator | 4.6 | 5.0 | 4.8 |
+| danpi | agree | 11.2 |  |  |
+| danpi | comparator | 5.9 | 5.9 | 5.9 |
+| danpi | convert20_neg | 7.3 |  |  |
+| danpi | convert20_pos | 7.2 |  |  |
+| danpi | convert_neg | 7.1 | 7.9 | 6.8 |
+| danpi | convert_pos | 7.4 | 7.8 | 7.2 |
+| danpi | flow | 2.1 |  |  |
+| danpi | integrator | 4.4 | 4.7 | 4.7 |
 | danpi | logic | 0.0 |  |  |
-| danpi | model | 8.7 | 12.3 | 8.6 |
-| danpi | power | 2.3 |  |  |
+| danpi | model | 9.0 | 12.9 | 9.1 |
+| danpi | power | 2.1 |  |  |
 | danpi_comparator | comparator | 0.2 | 0.2 | 0.2 |
-| danpi_core | integrator | 0.5 | 0.5 | 0.5 |
+| danpi_core | integrator | 0.4 | 0.4 | 0.3 |
 
-The bench runs add up to 149.9 minutes. make check used 181.2 CPU minutes in all, summed over every process it ran (builds, tests, layout checks, simulations and planted faults), as CI printed it.
+The bench runs add up to 138.2 minutes. make check used 171.6 CPU minutes in all, summed over every process it ran (builds, tests, layout checks, simulations and planted faults), as CI printed it.
 <!-- end of results table -->
 
 In signoff/danpi.toml the clock generator has no layout, so signoff marks its figures schematic. The comparator and the integrator are extracted from their layouts in every run of that configuration (the decision times there agree within 0.01 ns with those of the drawn comparator alone), and the clock generator and the kit's buffers around the benches are simulated from their schematics. Wire loads of the clock generator and of the core's ph1 route are estimated in its schematic. The sndr row is the model's, with its parameters from the model bench's own block simulations at each corner, and the agreement rows compare the model with the two transistor conversions at typical.
 
 Rows that fail are listed in `signoff/pending` with their reasons: A0 over whole cycles misses 900 at the fast corner (switch leakage on the integrator nodes, after three recorded attempts), while the conversion rows hold there and the model, which takes the lower A0 over 110 cycles (567 at fast), gives 59.0 dB. The 20 MHz rows and the 59 dB SNDR row are stretch rows and gate nothing; the 59 dB row is met at tt (59.7 dB) and slow (60.3 dB) and missed at fast (59.0 dB). The pending list also holds the comparator noise estimate at fast (0.58 mV against the 0.4 mV budget), the crossing at slow and hot where the latest phase edge comes 3.40 ns after clk (doc/crossings.rst), a recorded common-mode conversion that stopped with a time step too small, the integrator deck at a second tolerance, and the conversion's CPU time.
 
-A 256-cycle conversion cost 8.3 to 9.6 minutes a run in that CI run, where more runs than cores shared the machine, 9.1 minutes for `make convert` alone on a fresh clone (commit 20abe8d, tt, +0.9 V, code 223), and 433 to 482 CPU seconds in the A/B runs of the design notes (Conversion settings). That is over the 6 minutes aimed at. make check took 30.4 minutes on 8 cores and 181.2 CPU minutes in all, against the 30 minutes and 200 CPU minutes aimed at, so the two 20 MHz conversions stay in CI. The model and agree benches' A0 runs take about five minutes each, and a run that stops with a time step too small is run again at another step limit (design notes, A0 run stalled in the comparator's latch), which added one A0 run at slow in that CI run.
+A 256-cycle conversion cost 6.8 to 7.9 minutes a run in that CI run, where more runs than cores shared the machine, 9.1 minutes for `make convert` alone on a fresh clone (commit 20abe8d, tt, +0.9 V, code 223), and 433 to 482 CPU seconds in the A/B runs of the design notes (Conversion settings). That is over the 6 minutes aimed at. make check took 28.8 minutes on 8 cores and 171.6 CPU minutes in all, against the 30 minutes and 200 CPU minutes aimed at, so the two 20 MHz conversions stay in CI. The model and agree benches' A0 runs take about five minutes each, and a run that stops with a time step too small is run again at another step limit (design notes, A0 run stalled in the comparator's latch), which added one A0 run at slow in that CI run.
 
 ## Using the design
 

@@ -17,13 +17,14 @@ VENV := $(BUILD)/venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CELLS := danpi_integrator danpi_comparator danpi_clkgen
-CELL_NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/danpi_core.spice
+CELL_NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice) $(BUILD)/cells/danpi_core.spice \
+  $(BUILD)/cells/danpi_modulator.spice
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(BUILD)/layout/danpi_comparator.gds $(BUILD)/layout/danpi_integrator.gds \
-  $(BUILD)/layout/danpi_core.gds
+LAYOUTS := $(BUILD)/layout/danpi_comparator.gds $(BUILD)/layout/danpi_integrator.gds $(BUILD)/layout/danpi_clkgen.gds \
+  $(BUILD)/layout/danpi_core.gds $(BUILD)/layout/danpi_modulator.gds $(BUILD)/layout/danpi_modulator.lef
 
-.PHONY: all python cells schematics rtl layout layout-rules plots crossings records linearity logic \
-  flow check test signoff convert clean
+.PHONY: all python cells schematics rtl layout layout-rules plots crossings records sweep linearity \
+  logic flow check test signoff convert clean
 
 all: python cells rtl layout
 
@@ -52,7 +53,16 @@ $(BUILD)/cells/danpi_core.spice: spice/danpi_core.spice $(BUILD)/cells/danpi_com
   $(BUILD)/cells/danpi_integrator.spice
 	cat $^ > $@
 
-# Draw the core. Magic exits 0 after a failed command, so each script ends by
+# The modulator's schematic carries every leaf cell and the core, for LVS.
+# The estimated route loads of the hand-written level are left out, because
+# the macro's extraction holds the drawn routes instead.
+$(BUILD)/cells/danpi_modulator.spice: spice/danpi_modulator.spice $(BUILD)/cells/danpi_clkgen.spice \
+  $(BUILD)/cells/danpi_core.spice
+	cat $(BUILD)/cells/danpi_clkgen.spice $(BUILD)/cells/danpi_core.spice > $@
+	sed -e '/^\.include/d' -e '/^\.subckt danpi_routes/,/^\.ends danpi_routes/d' -e '/^xroute/d' \
+	  spice/danpi_modulator.spice >> $@
+
+# Draw the core and the modulator. Magic exits 0 after a failed command, so each script ends by
 # writing its GDS and the rule below fails where none was written.
 layout: $(LAYOUTS)
 
@@ -64,6 +74,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 $(@D)/$*.log; echo "$@ was not written"; false; }
 
 $(BUILD)/layout/danpi_core.gds: $(BUILD)/layout/danpi_comparator.gds $(BUILD)/layout/danpi_integrator.gds
+
+# The macro's script writes its LEF abstract beside its GDS
+$(BUILD)/layout/danpi_modulator.gds: $(BUILD)/layout/danpi_core.gds $(BUILD)/layout/danpi_clkgen.gds
+$(BUILD)/layout/danpi_modulator.lef: $(BUILD)/layout/danpi_modulator.gds
+	@test -s $@ || { echo "$@ was not written"; false; }
 
 # Crossings of the specification's ranges, run once outside CI. Every run
 # keeps its log, failed runs too, and the comparator also runs at the input
@@ -96,6 +111,17 @@ records: $(RECORD_NAMES:%=record-%)
 record-%: all
 	python3 -m danpi.record run $* --folder $(BUILD)/records
 
+# Conversions over full scale at every corner (benches/sweep.toml), SWEEP_JOBS
+# at a time, written into doc/records/sweep.rst. SWEEP_POINTS picks points by
+# name pattern (python3 -m danpi.sweep --list names them), and such a trial is
+# written under build/sweep instead.
+SWEEP_JOBS ?= 2
+SWEEP_POINTS ?=
+
+sweep: all
+	python3 -m danpi.sweep --jobs $(SWEEP_JOBS) --folder $(BUILD)/sweep \
+	  $(if $(SWEEP_POINTS),--points "$(SWEEP_POINTS)" --trial --out $(BUILD)/sweep/trial.rst)
+
 # Code error of the model over the whole input range, with its parameters
 # from the block simulations at typical
 linearity: all
@@ -120,14 +146,14 @@ flow:
 # Pictures for the documents: the drawn core, and the model's spectrum and
 # code error from the runs of make linearity, named by PLOT_RUN
 PLOT_RUN ?= make linearity
-plots: doc/core_layout.png doc/model_spectrum.png
+plots: doc/modulator_layout.png doc/model_spectrum.png
 
 doc/model_spectrum.png: $(BUILD)/records/linearity/linearity.csv | python
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check matplotlib
 	python3 -m danpi.plots --codes $(BUILD)/records/model_tt/spec/model/tt/model/sine_seed1.codes \
 	  --vdda 1.2 --linearity $< --run "$(PLOT_RUN)"
 
-doc/core_layout.png: $(BUILD)/layout/danpi_core.gds layout/plot_layout.py | python
+doc/modulator_layout.png: $(BUILD)/layout/danpi_modulator.gds layout/plot_layout.py | python
 	python3 layout/plot_layout.py $< $@
 
 # Type out the generated schematics again
@@ -159,9 +185,10 @@ check: all
 	done; exit $$status
 
 # The kit's LU.b and wide-line spacing rules, measured by the project's own
-# scripts, since a configuration of kind analog cannot run own decks
-layout-rules: $(BUILD)/layout/danpi_core.gds
-	python3 layout/rules/check.py $< danpi_core $(BUILD)/rules
+# scripts on the whole macro, since a configuration of kind analog cannot run
+# own decks
+layout-rules: $(BUILD)/layout/danpi_modulator.gds
+	python3 layout/rules/check.py $< danpi_modulator $(BUILD)/rules
 
 test: check
 

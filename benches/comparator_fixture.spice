@@ -13,16 +13,17 @@ Vvssa vssa 0 0
 
 * Integrator nodes
 * IP and IN float on the feedback capacitor while the comparator evaluates,
-* so each input is a high resistance into the integrator's capacitance. The
+* so each input is a high resistance into the integrator's capacitance: both
+* halves of Cf between them and the 0.5 pF common-mode capacitor on each. The
 * common mode is 0 V (VSSA), the middle of the integrator's range, unless cm
 * moves it.
 Vsource_p source_p 0 {cm - vdiff/2}
 Vsource_n source_n 0 {cm + vdiff/2}
 Rsource_p source_p ip 1meg
 Rsource_n source_n in 1meg
-Cfeedback ip in 12.8p
-Cground_p ip 0 40f
-Cground_n in 0 40f
+Cfeedback ip in 12.98p
+Cground_p ip 0 0.5p
+Cground_n in 0 0.5p
 
 * Clock
 Vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 49n 100n)

@@ -42,7 +42,9 @@ xdut inp inn clk rst_n length code0 code1 code2 code3 code4 code5 code6 code7 co
 * generator's latches does not converge reliably. The supplies ramp up over
 * 10 ns, since a step from zero stopped some runs at their first time point,
 * and rst_n holds the loop in reset until the supplies and latches have settled.
-.tran 10n {tstop} uic
+* The step is held to 5 ns, because at 10 ns some inputs stopped at a clock
+* edge, and Gear damped a latch that was left balanced.
+.tran 5n {tstop} uic
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@
 .param t3={(2.5 + 0.5*stretch)*tclk}
 
 * bench channel: kit buffers, clock generator, integrator and comparator load
-.include spice/danpi_core.spice
+.include spice/danpi_modulator.spice
 .subckt channel clk_src d_src first_src rst_src inp_src inn_src vdda vdrv
 xbclk clk clk_src vdrv 0 sg13g2_buf_1
 xbd d d_src vdrv 0 sg13g2_buf_1
@@ -31,6 +31,7 @@ xclk clk d rst_int first ph1 ph1d ph1db ph2 selhi selhib sello sellob join joinb
 + danpi_clkgen
 xcore inp inn ip in ph1 ph1d ph1db ph2 selhi selhib sello sellob join joinb rst dcmp dbcmp
 + vdda 0 danpi_core
+xroute ph1 ph1d ph1db ph2 selhi selhib sello sellob join joinb rst 0 danpi_routes
 cdcmp dcmp 0 2f
 cdbcmp dbcmp 0 2f
 .ends channel

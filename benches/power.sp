@@ -29,7 +29,8 @@ xmod inp inn clk d db rst_int first vdda 0 danpi_modulator
 xbd dload d vdrv 0 sg13g2_buf_1
 Cdload dload 0 2f
 
-.options method=gear reltol=1e-4
+* At reltol 1e-4 the loop decided wrongly at states under 1 mV
+.options method=gear reltol=1e-5
 .save i(Vdda) v(vdda) v(xmod.ip) v(xmod.in) v(d)
 .tran 0.5n {42*tclk}
 

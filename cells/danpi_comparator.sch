@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 450 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VDDA}
 T {sets the integrating current: the pair stays in
 moderate inversion for gain, and 1 mV still decides
-in about 3.4 ns at the slow corner} 110 370 0 0 0.2 0.2 {}
+in about 4.9 ns at the slow corner} 110 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mpair_p l=0.3u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 570 20 550 {lab=tail}
 N 20 630 20 650 {lab=ramp_p}
@@ -82,6 +82,27 @@ C {lab_pin.sym} 20 1150 0 1 {name=l26 lab=ramp_n}
 C {lab_pin.sym} 20 1250 0 1 {name=l27 lab=VSSA}
 C {lab_pin.sym} 20 1200 0 1 {name=l28 lab=VSSA}
 T {matches Mclear_p} 110 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=Mcap_p l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1370 20 1350 {lab=VDDA}
+N 20 1430 20 1450 {lab=VDDA}
+C {lab_pin.sym} -20 1400 0 0 {name=l125 lab=ramp_p}
+C {lab_pin.sym} 20 1350 0 1 {name=l126 lab=VDDA}
+C {lab_pin.sym} 20 1450 0 1 {name=l127 lab=VDDA}
+C {lab_pin.sym} 20 1400 0 1 {name=l128 lab=VDDA}
+T {MOS capacitor, inverted while the ramp climbs to the trip point
+(18.4 fF at tt, 16.9 fF at slow, 18.9 fF at fast). It lengthens the
+integration and the latch takes over lower on the ramp: noise estimate
+0.35 mV at fast, not 0.58 mV. 1 um wide gives 0.38 mV on the schematic;
+wider slows the slow decision and costs power. cap_cmim would take 12 um2
+and lose 10 % at fast and gain 10 % at slow.} 110 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=Mcap_n l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1570 20 1550 {lab=VDDA}
+N 20 1630 20 1650 {lab=VDDA}
+C {lab_pin.sym} -20 1600 0 0 {name=l129 lab=ramp_n}
+C {lab_pin.sym} 20 1550 0 1 {name=l130 lab=VDDA}
+C {lab_pin.sym} 20 1650 0 1 {name=l131 lab=VDDA}
+C {lab_pin.sym} 20 1600 0 1 {name=l132 lab=VDDA}
+T {matches Mcap_p} 110 1570 0 0 0.2 0.2 {}
 
 T {latch stage} 680 -110 0 0 0.35 0.35 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=Mdrive_p l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -154,6 +154,7 @@ TOP_W = 0.4
 TEE_W = 0.3
 MID_W = 0.15
 SWITCH_W = 0.15
+INPUT_W = 1.5
 RESET_W = 0.3
 RAIL_PL = 0.33
 RAIL_NL = 1.2
@@ -188,11 +189,12 @@ def integrator():
         nmos("MTMN", "midn", "ph1", "VSSA", MID_W, note="as MTMP"),
     ]))
     groups.append(("Input transmission gates on ph1d", [
-        nmos("MINP", "bpp", "ph1d", "INP", SWITCH_W,
-             note="minimum size for the least charge on the floating plates; the clock generator slows its turn-on"),
-        pmos("MIPP", "bpp", "ph1db", "INP", SWITCH_W, note="as MINP"),
-        nmos("MINN", "bpn", "ph1d", "INN", SWITCH_W, note="as MINP"),
-        pmos("MIPN", "bpn", "ph1db", "INN", SWITCH_W, note="as MINP"),
+        nmos("MINP", "bpp", "ph1d", "INP", INPUT_W,
+             note="1.5 um: at mid supply, slow and -40 C a 0.15 um gate is 1.85 MOhm, 46 ns with Cs, "
+                  "so the sample kept the previous reference; 185 kOhm settles within ph1d"),
+        pmos("MIPP", "bpp", "ph1db", "INP", INPUT_W, note="as MINP"),
+        nmos("MINN", "bpn", "ph1d", "INN", INPUT_W, note="as MINP"),
+        pmos("MIPN", "bpn", "ph1db", "INN", INPUT_W, note="as MINP"),
     ]))
     groups.append(("Reference rails in phase 2", [
         pmos("MHP", "bpp", "selhib", "vddr", SWITCH_W,
@@ -271,19 +273,6 @@ def clkgen():
              note="the phase-1 term also takes first itself, so the stale firstl at the start "
                   "of cycle 2 cannot pulse rst"),
         *inverter("RI", "rstb", "rst", note="rst driver: three reset switches"),
-    ]))
-    groups.append(("Estimated wire loads", [
-        Cap("CW1", "ph1", "VSSA", "core route to the comparator's clock, about 230 um of Metal3", value="20f"),
-        Cap("CW1D", "ph1d", "VSSA", "route to the core's pin; the core's own wiring is extracted", value="2f"),
-        Cap("CW1DB", "ph1db", "VSSA", "as CW1D", value="2f"),
-        Cap("CW2", "ph2", "VSSA", "as CW1D", value="2f"),
-        Cap("CWSH", "selhi", "VSSA", "as CW1D", value="2f"),
-        Cap("CWSHB", "selhib", "VSSA", "as CW1D", value="2f"),
-        Cap("CWSL", "sello", "VSSA", "as CW1D", value="2f"),
-        Cap("CWSLB", "sellob", "VSSA", "as CW1D", value="2f"),
-        Cap("CWJ", "join", "VSSA", "as CW1D", value="2f"),
-        Cap("CWJB", "joinb", "VSSA", "as CW1D", value="2f"),
-        Cap("CWR", "rst", "VSSA", "as CW1D", value="2f"),
     ]))
     return groups
 
@@ -431,7 +420,7 @@ def main():
     print("drawing danpi_clkgen")
     draw("danpi_clkgen", CLKGEN_PINS, clkgen(), [
         JUNCTIONS,
-        "Estimated wire loads are capa elements on the long phase and select nets.",
+        "Wire loads come from the extracted layout, and the routes to the core are estimated in the modulator.",
     ])
     symbol("danpi_clkgen", CLKGEN_PINS)
     return 0

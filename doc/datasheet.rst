@@ -3,10 +3,43 @@ danpi datasheet
 
 danpi is an incremental delta-sigma ADC channel for microcontroller analog front ends on IHP SG13G2. It converts a differential input to 10 bits at 9.77 kS/s (1024 cycles) or to 8 bits at 39.1 kS/s (256 cycles) from a 10 MHz clock. Its codes are ratiometric to the analog supply, with a full scale of ±VDDA. The loop has no op-amp and no bias current: a passive charge-sharing integrator (25 fF sampling capacitors onto a floating 12.8 pF feedback capacitor, A0 near 1040) feeds a clocked dynamic comparator, and a counter sums the comparator's decisions over one conversion.
 
-.. image:: core_layout.png
-   :alt: drawn core of danpi, comparator and integrator
+.. image:: modulator_layout.png
+   :alt: drawn modulator macro of danpi, core above and clock generator below
 
-The drawn core (168 × 153 µm) holds the comparator and the integrator's switches and capacitors. The clock generator is a schematic, and the decimator is synthesised to the kit's standard cells.
+The analog part is one drawn macro, danpi_modulator (176.9 × 180.4 µm, 0.0319 mm²): the core with the comparator and the integrator's switches and capacitors, and the clock generator below it. Its LEF abstract comes from the same layout, so it places in a digital flow. The decimator is synthesised to the kit's standard cells.
+
+Modulator macro pins
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer, edge
+     - direction
+     - function
+   * - INP, INN
+     - Metal3, west
+     - analog in
+     - differential input
+   * - clk
+     - Metal2, west
+     - in
+     - conversion clock
+   * - rst_int, first
+     - Metal2, west
+     - in
+     - integrator reset and idle share from the decimator, latched during ph1
+   * - d, db
+     - Metal2, east
+     - out
+     - comparator decision and its complement, valid before the falling clock edge
+   * - VDDA, VSSA
+     - Metal4 straps, west
+     - supply
+     - analog supply and reference
+
+The macro draws 7.02 µW at tt and 10 MHz on its extracted netlist (power bench of signoff/danpi_modulator.toml).
 
 Pins
 ----
@@ -96,11 +129,11 @@ While rst_n is low, the integrator is reset in every phase 2. rst_n is released 
 Characteristics
 ---------------
 
-Each row is held by ``signoff run signoff/danpi.toml`` at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). The conversions run on transistors with the comparator and the integrator extracted from their layouts and the decimator's gate netlist in Icarus. SNDR is the model's, with its parameters from block simulations at the same corner.
+Each row is held by ``signoff run signoff/danpi.toml`` at the corners tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). The conversions run on transistors with the comparator, the integrator and the clock generator extracted from their layouts, the kit's buffers from the kit's own layout, and the decimator's gate netlist in Icarus. The phase rows run at -40 C and 85 C at every corner. SNDR is the model's, with its parameters from block simulations at the same corner.
 
 .. characteristics: written by python3 -m danpi.results from a signoff run; do not edit by hand
 
-Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 1725 s on 8 cores) (SIGNOFF OPEN). Source is signoff's netlist column, or the model where the figure is the model's.
+Figures from the CI run of commit 4e6a411 on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 2473 s on 8 cores, with a conversion sweep at the lowest priority sharing the machine) (SIGNOFF OPEN). Source is signoff's netlist column, or the model where the figure is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +154,7 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
      - -0.1471
      - -0.0134
      - %
-     - schematic
+     - configured
      - pass
    * - convert_pos
      - +0.9 V differential, 256 cycles, transistors, decimator included, every corner
@@ -130,7 +163,7 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
      - 0.098
      - -0.1693
      - %
-     - schematic
+     - configured
      - pass
    * - convert_neg_20mhz
      - -0.45 V differential, 256 cycles at 20 MHz, transistors
@@ -139,7 +172,7 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
      - not run
      - not run
      - %
-     - schematic
+     - configured
      - stretch, met
    * - convert_pos_20mhz
      - +0.9 V differential, 256 cycles at 20 MHz, transistors
@@ -148,14 +181,14 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
      - not run
      - not run
      - %
-     - schematic
+     - configured
      - stretch, met
    * - sndr
      - real-number model with parameters from block simulations at the same corner
      - at least 55
-     - 59.66
-     - 60.26
-     - 58.98
+     - 60.44
+     - 60.73
+     - 59.74
      - dB
      - model
      - pass
@@ -166,7 +199,7 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
      - not run
      - not run
      - codes
-     - schematic
+     - configured
      - pass
    * - agree_pos
      - model code minus transistor code at +0.9 V
@@ -175,102 +208,120 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
      - not run
      - not run
      - codes
-     - schematic
+     - configured
      - pass
    * - power
      - modulator at 10 MHz, clock generation included, from a transient
      - at most 20
-     - 5.377
+     - 7.054
      - not run
      - not run
      - uW
-     - schematic
+     - configured
      - pass
    * - decision_up
      - clock edge to latched decision, input 1 mV above the offset
      - at most 10
-     - 2.31
-     - 3.406
-     - 1.771
+     - 3.185
+     - 4.637
+     - 2.39
      - ns
-     - schematic
+     - configured
      - pass
    * - decision_down
      - clock edge to latched decision, input 1 mV below the offset
      - at most 10
-     - 2.448
-     - 3.65
-     - 1.864
+     - 3.321
+     - 4.876
+     - 2.48
      - ns
-     - schematic
+     - configured
      - pass
    * - offset_nominal
      - extracted comparator's offset without mismatch
      - at least -0.8, at most 0.8
-     - -0.08933
-     - -0.05179
-     - -0.1194
+     - -0.0668
+     - -0.03677
+     - -0.09933
      - mV
-     - schematic
+     - configured
      - pass
    * - offset_sigma
      - input-referred offset, sigma over fixed-seed mismatch samples
      - at most 4
-     - 1.976
-     - 1.965
-     - 2.036
+     - 1.974
+     - 1.911
+     - 2.152
      - mV
-     - schematic
+     - configured
      - pass
    * - settle
      - charge sharing to 0.1 % of the step; the specification names the slow corner, the row holds at all three
      - at most 50
-     - 8.644
-     - 10.32
-     - 7.999
+     - 9.525
+     - 11.57
+     - 8.744
      - ns
-     - schematic
+     - configured
      - pass
    * - a0_share
      - A0 from one share, parasitics included
      - at least 975, at most 1075
      - 1040
-     - 1034
+     - 1044
      - 1036
      - 
-     - schematic
+     - configured
      - pass
    * - a0_cycles_hicm
      - A0 over whole cycles with leakage, input common mode VDDA/2 + 0.1 V
      - at least 900
-     - 936.6
-     - 950.6
-     - 600.8
+     - 935.8
+     - 950.4
+     - 594.4
      - 
-     - schematic
+     - configured
      - fail
    * - a0_cycles_locm
      - A0 over whole cycles with leakage, input common mode VDDA/2 - 0.1 V
      - at least 900
-     - 942.3
-     - 951.6
-     - 811.8
+     - 939.7
+     - 949.9
+     - 808.3
      - 
-     - schematic
+     - configured
      - fail
    * - reset_residue
      - state left by the reset sequence from 64 mV
      - at most 0.2
-     - 0.001211
-     - 0.02137
-     - 0.0007056
+     - 0.001317
+     - 0.02486
+     - 0.0006047
      - mV
-     - schematic
+     - configured
      - pass
+   * - phase_gap
+     - shortest non-overlap gap between the phases
+     - at least 1
+     - 1.37 at temp=-40; 1.786 at temp=85
+     - 1.985 at temp=-40; 2.48 at temp=85
+     - 1.051 at temp=-40; 1.408 at temp=85
+     - ns
+     - configured
+     - pass
+   * - phase_delay
+     - longest delay from a clk edge to a phase edge
+     - at most 3
+     - 2.507 at temp=-40; 3.078 at temp=85
+     - 3.874 at temp=-40; 4.514 at temp=85
+     - 1.824 at temp=-40; 2.335 at temp=85
+     - ns
+     - configured
+     - fail
    * - flow_setup_slow
      - worst setup slack at the slow library corner, 5 % derate, routed
      - at least 0
-     - 14.78
+     - 13.26
      - not run
      - not run
      - ns
@@ -279,7 +330,7 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
    * - flow_hold_slow
      - worst hold slack at the slow library corner, 5 % derate, routed
      - at least 0
-     - 0.3622
+     - 0.3525
      - not run
      - not run
      - ns
@@ -288,7 +339,7 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
    * - flow_setup_fast
      - worst setup slack at the fast library corner, 5 % derate, routed
      - at least 0
-     - 14.8
+     - 13.23
      - not run
      - not run
      - ns
@@ -297,7 +348,7 @@ Figures from the CI run of commit 8b72e16 on a clean clone with an empty HOME (b
    * - flow_hold_fast
      - worst hold slack at the fast library corner, 5 % derate, routed
      - at least 0
-     - 0.1244
+     - 0.1211
      - not run
      - not run
      - ns
@@ -340,7 +391,7 @@ The real-number model (``model/danpi_model.sv``) runs with the decimator's RTL i
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis, so the input stage is held at its integrating point (clk high, the ramp nodes at the voltage where the latch takes over), its input-referred noise density is taken from ``.noise``, and the density is integrated through the boxcar window of the integration time, from the rate of a 1024-cycle conversion up. The latch's own noise is not included.
 
-The model bench printed these figures in the CI run of commit 8b72e16. A0 over cycles is from a difference of about 1.6 mV between two channels over 110 cycles, and the model takes the lower of the two common modes.
+The model bench printed these figures in the CI run of commit 4e6a411, with the comparator's matched ramp capacitors, the 1.5 µm input gates and the drawn clock generator in place. A0 over cycles is from a difference of about 1.6 mV between two channels over 110 cycles, and the model takes the lower of the two common modes.
 
 .. list-table::
    :header-rows: 1
@@ -350,49 +401,49 @@ The model bench printed these figures in the CI run of commit 8b72e16. A0 over c
      - slow
      - fast
    * - comparator offset, extracted, no mismatch (mV)
-     - -0.089
-     - -0.052
-     - -0.119
+     - -0.067
+     - -0.037
+     - -0.099
    * - decision time at 1 mV, slower sign (ns)
-     - 2.45
-     - 3.65
-     - 1.86
+     - 3.32
+     - 4.88
+     - 2.48
    * - decision time at 30 µV, slower sign (ns)
-     - 2.66
-     - 4.58
-     - 1.99
+     - 3.56
+     - 5.83
+     - 2.65
    * - integration time of the input stage (ns)
-     - 2.05
-     - 2.82
-     - 1.58
+     - 2.89
+     - 4.01
+     - 2.14
    * - comparator noise, estimate (mV rms)
-     - 0.40
-     - 0.29
-     - 0.58
+     - 0.27
+     - 0.20
+     - 0.35
    * - A0 from one share
      - 1040
-     - 1034
+     - 1044
      - 1036
    * - A0 over 110 cycles, common mode VDDA/2 + 0.1 V
-     - 931
+     - 930
      - 951
-     - 567
+     - 553
    * - A0 over 110 cycles, common mode VDDA/2 - 0.1 V
      - 940
-     - 951
-     - 903
+     - 949
+     - 901
    * - SNDR, -1 dBFS, 1024 cycles, seeds 1 and 2 (dB)
-     - 59.88, 59.66
-     - 60.29, 60.26
-     - 58.98, 59.01
+     - 60.49, 60.44
+     - 60.74, 60.76
+     - 59.79, 59.74
    * - code at -0.45 V after a conversion at 1.08 VDDA, 256 cycles (ideal 79.69, 74.38, 84.03)
      - 80
      - 74
      - 84
 
-The noise estimate at fast is above the plan's budget of 0.4 mV, and the 59 dB stretch goal is missed there by 0.02 dB. The model's code error over the whole input range at typical is at most 1.03 codes (0.40 % of span) at 256 cycles and 2.0 codes (0.20 %) at 1024 cycles, at an input of exactly -VDDA (records/linearity.rst). Its gain at 1024 cycles is about 0.2 % low, from the leakage that A0 over cycles carries.
+The noise estimate is within its budget of 0.38 mV at every corner, and the 59 dB stretch goal is met at fast by 0.74 dB. Decisions at slow end up to 5.8 ns after the comparator's clock, which comes 3.42 ns after clk there (4.03 ns at ss and 85 C), so d can change about 9.3 ns after clk for a 30 µV input, and up to 11.6 ns after it with the 7.5 ns decision budget at ss and 85 C, the input delay that the decimator's constraints give d. The model's code error over the whole input range at typical is at most 1.03 codes (0.40 % of span) at 256 cycles and 2.0 codes (0.20 %) at 1024 cycles, at an input of exactly -VDDA (records/linearity.rst, CI run of commit 8b72e16, before the comparator change). Its gain at 1024 cycles is about 0.2 % low, from the leakage that A0 over cycles carries.
 
-Against the transistors at typical the model gives the same codes, 80 at -0.45 V and 223 at +0.9 V (agree bench, same run).
+Against the transistors at typical the model gave the same codes, 80 at -0.45 V and 223 at +0.9 V (agree bench, CI run of commit 4e6a411, where the -0.45 V conversion ran through at its second step limit).
 
 Curves
 ------
@@ -408,4 +459,4 @@ The model's code error over the whole input range at 256 and 1024 cycles is reco
 Decimator
 ---------
 
-The decimator holds 40 flip-flops: a reset synchroniser, a length synchroniser, the captured length, a 10-bit cycle counter, a 10-bit ones counter, the 10-bit output register and valid. It samples d on the falling clock edge and changes rst_int and first on the rising edge. The kit's stock OpenROAD flow takes it to a routed layout with a 20 MHz clock and a 5 % derate (``make flow``). In the CI run of commit 8b72e16 the worst setup slack was 14.78 ns at the slow Liberty corner and 14.80 ns at the fast one, the worst hold slack 0.36 ns and 0.12 ns, with no routing violation. The logic bench around the model (13 cases, both lengths, length changed mid-conversion and on the edges of cycle 0, rst_n asserted mid-conversion, conversions back to back, inputs beyond full scale) found no failure, and the reset test on the gate netlist found no unknown output (``make logic``).
+The decimator holds 40 flip-flops: a reset synchroniser, a length synchroniser, the captured length, a 10-bit cycle counter, a 10-bit ones counter, the 10-bit output register and valid. It samples d on the falling clock edge and changes rst_int and first on the rising edge. The kit's stock OpenROAD flow takes it to a routed layout with a 20 MHz clock and a 5 % derate (``make flow``). d is constrained to change up to 11.6 ns after the rising edge. In the CI run of commit 4e6a411 the worst setup slack was 13.26 ns at the slow Liberty corner and 13.23 ns at the fast one, the worst hold slack 0.35 ns and 0.12 ns, with no routing violation. The logic bench around the model (13 cases, both lengths, length changed mid-conversion and on the edges of cycle 0, rst_n asserted mid-conversion, conversions back to back, inputs beyond full scale) found no failure, and the reset test on the gate netlist found no unknown output (``make logic``).

@@ -24,6 +24,15 @@ Buffer threshold
 Comparison in a control section
    ``let x = a > b`` wrote a file instead of comparing, because ``>`` is output redirection in ngspice's control language. Benches compare with ``gt`` and ``lt``.
 
+Integration too short at fast
+   The noise estimate was 0.58 mV rms at fast against a budget of 0.38 mV, because the input stage integrated for only 1.58 ns there. A PMOS capacitor (1.5/1 µm, gate on the ramp node, diffusions and well on VDDA) now sits on each ramp node, placed in each half of the mirrored layout, so both ramps see the same wiring (1.117 and 1.118 fF extracted to VDDA). It stays inverted while the ramp climbs to the trip point (18.4 fF at tt, 16.9 fF at slow, 18.9 fF at fast), so it adds least where decisions are slowest. The integration lasts 2.89, 4.01 and 2.14 ns at tt, slow and fast, and the latch takes over lower on the ramp (0.39 V against 0.45 V at fast), so the noise falls further than the root of the time: 0.27, 0.20 and 0.35 mV. A 1 µm wide capacitor gave 0.376 mV at fast on the schematic, too close to the budget. The decision at 1 mV takes 3.32, 4.88 and 2.48 ns (slower sign) and at 30 µV 5.83 ns at slow. The offset is -0.067, -0.037 and -0.099 mV, its sigma over 30 samples 1.97, 1.91 and 2.15 mV, and the model gives 60.44, 60.74 and 59.75 dB. Figures from ``signoff sim`` runs at commit 5f8e0ca (run folders build/try/comparator-model-tt, -slow, -fast and build/try/comparator-bench3-tt, -slow, -fast).
+
+Offset search stalled with the ramp capacitors
+   With the capacitors in, one of the 30 mismatch samples at slow stopped with "timestep too small" at node ip, 6 ns after the clock, with the input 1 µV from that sample's offset. rshunt = 1e12 only moved the stop to another sample at slow and one at fast, and moved the decision time by 30 ps. The fixture had 40 fF from each input to ground, where the integrator has 0.5 pF (CCP, CCN) and 12.98 pF across. With those values every sample at every corner runs through, and the decision times move by under 1 %.
+
+Wrong loop decisions in the power bench
+   The power bench ran the closed loop at reltol = 1e-4. With the ramp capacitors it decided wrongly twice in 30 cycles at tt, at states of +0.89 and +0.77 mV, each time repeating the previous decision, so loop_state read 2.03 mV (1.06 mV before) and the power 6.39 µW. The same deck at reltol = 1e-5 decides every cycle correctly, and reads 1.05 mV and 5.87 µW (5.42 µW without the capacitors), in 80 s instead of 50 s. This is the integration error of "Offset that followed the previous decision", now larger because the ramps are slower. The power bench now runs at 1e-5 (runs build/try/comparator-power-tt and build/try/comparator-power-debug5-tt).
+
 Integrator and clock generator
 ------------------------------
 
@@ -65,6 +74,36 @@ A0 over cycles at fast (open)
    Attempt 2 (a diagnosis in a copy of the design, not adopted): the reset switches were made ideal, the comparator's input pair was replaced by 20 fF, and both together. A0 at fast then read 830, 725 and 921 at the high common mode. Even leak-free reset switches leave the phase-1 switches on IP and IN at -0.08 V, so the common mode itself has to rise.
 
    Attempt 3 (in a copy of the design, not adopted): the two top-plate switches to VSSA were replaced by one switch joining the top plates in phase 1, and two 49 fF capacitors from IP and IN to a node driven as the inverse of rst lift the common mode by about 0.1 V when the reset ends. The integrator bench then read 955 and 956 at fast, 998 and 999 at tt, 1002 and 1003 at slow, with every other integrator row met, and 4.02 µW in the power bench at tt. The floating top plates need an initial condition in the bench for the operating point at slow. This changes the sampling scheme of the plan (top plates no longer sample at VSS), so it waits for its own review and for conversions at every corner before it goes in.
+
+Input gates off at mid supply at slow
+   The first conversion sweep (commit f38bf4b, interrupted after 33 of its 47 points) read 121 at -0.09 V and 122 at -0.0832 V at slow, against 116.88 and 117.68, while every other point landed within 0.72 code. The decisions of the -0.09 V run, read from the latched d, settle into a pattern of 0.476 ones against 0.458, so the loop saw about -0.05 V. The input transmission gates were 0.15/0.13 µm. At ss, 1.08 V, -40 C, with both sides at 0.54 V, such a gate conducts 1.85 MΩ (114 kΩ at 0.45 V, 7.8 kΩ at 0.2 V), a time constant of 46 ns with Cs against a ph1d of about 45 ns, so the sample kept part of the reference level of the phase before and the loop locked toward alternate decisions. On the schematic integrator the same conversion read 120 with 0.15 µm gates and 117 with 1.5 µm gates (``signoff sim`` of the sweep deck at slow, made while designing). The four input gates are now 1.5 µm wide, which puts 185 kΩ at mid supply. Their charge is sampled on the bottom plates after the top plates have opened, so to first order it does not reach the integrator. The rows of the integrator bench and the conversions were run again with them.
+
+Clock generator bench stopped at slow and -40 C
+   The clock generator's own bench stopped at ss, 1.08 V, -40 C with "Timestep too small ... trouble with node rst_int" 6 ns after a rising clock edge, at a 0.5 ns step limit. At reltol 1e-5 or at a 0.25 ns step limit it runs through (edge delay 2.92 and 2.92 ns). The bench now runs at 0.25 ns, in about 18 s a run.
+
+Phase gap under 1 ns at fast and -40 C on the schematic
+   Run at both ends of the temperature range, the phase_gap row reads 0.90 ns at ff, 1.32 V, -40 C, and the phase_delay row 3.42 ns at ss, 1.08 V, 85 C (2.92 ns at -40 C). The delays of the rising side split as follows at ss, 85 C and at ff, -40 C: clk to the fall of ph2 0.58 and 0.23 ns, ph2 to ph2d 0.39 and 0.14 ns, the long-channel delay pair 1.60 and 0.73 ns, the NOR 0.11 and 0.04 ns, the ph1 driver 0.38 and 0.15 ns, ph1 to ph1d 0.35 and 0.13 ns. Every part spreads by 2.2 to 2.8 times between these two points, so a gap of 1 ns at ff and -40 C puts at least 2.2 ns of gap and about 1.3 ns of the other stages into the slow edge. Three variants were simulated on the schematic (``signoff sim`` of the clock generator bench on copies of the netlist, made while designing) and none was adopted:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - variant
+        - gap at ff, -40 C
+        - latest edge at ss, 85 C
+      * - as built
+        - 0.90 ns
+        - 3.42 ns
+      * - every driver stage twice as wide
+        - 0.95 ns
+        - 3.46 ns
+      * - delay pairs replaced by an rppd resistor (64 µm) into a 40 fF MIM capacitor
+        - 1.19 ns
+        - 3.58 ns
+      * - as the last, each phase driven by its NOR directly (two stages fewer), 48 µm resistor
+        - 0.95 ns
+        - 3.30 ns
+
+   Wider drivers add as much load as they remove. The RC delay spreads by 1.73 times against 2.18, but the rest of the path still spreads by 2.5 times, and ph2 falls through the weak NMOS that keeps the T-switches' channel charge off the top plates (0.54 ns at ss, 85 C), which cannot be made faster without a new review of the sampling. Drawn, the wiring lifts the gap at ff and -40 C to 1.05 ns, and the latest edge stays above 3 ns at slow (see the next entries).
 
 Crossings
    ``make crossings`` runs the comparator, the integrator and both conversions at slow and hot, fast and hot at low supply, and the two corners that cross transistors against passives (doc/crossings.rst). Every conversion lands within 0.25 % and every comparator and integrator row holds there, but for A0 over cycles at the two fast crossings (628 and 667 at the high input common mode), which is the known miss, and the latest phase edge at slow and hot, 3.40 ns after clk against 3 ns. The long-channel inverters that set the non-overlap gap slow down most when hot at low supply, so the gap reads 2.03 ns there against 1.60 ns at slow. The case is listed in the pending list and not mended yet. The integrator bench, which stopped with a time step too small at fast and 1.08 V in the first cut, runs there now.
@@ -136,6 +175,39 @@ Conversion settings (A/B runs)
    The chosen setting gives the codes of the first cut's setting at every corner in about 60 % of its time. On the schematic, before the supplies were ramped, it stopped once in six runs (tt, -0.45 V, at 22.4 µs). At ten times tighter tolerance (reltol 1e-4, chgtol 1e-16, trtol 1, 10 ns) the six conversions gave the same codes again, at 1420 to 1719 CPU seconds each. A conversion still costs more than the 6 CPU minutes aimed at, and the pending list keeps that as ``conversion-cpu``.
 
 
+Stops at the rising clock edge at other inputs
+   A 256-cycle conversion at -0.1 V and tt stopped with "Timestep too small; time = 6.5e-07, timestep = 1.25e-20: cause unrecorded", at the clock edge that starts cycle 2. It was traced in 7.2-cycle windows of the sweep deck with the loop's nodes saved, made while designing. At 650 ns the circuit is idle: clk is low, ph2 is high at the end of the idle share, the comparator is in precharge with both latch nodes at 1.2 V, d and the clock generator's latches sit at their rails, and only the floating joined bottom plates and inner stack nodes lie between the rails, as in every cycle. The failing step is the first one after the clock source's breakpoint. With ``set ngdebug`` ngspice reports a NaN solution at every trial step down to 1e-19 s, and a NaN names no node, hence "cause unrecorded". An iteration limit of 100 (itl4) does not help. The stop comes and goes with the input: 7 of 21 runs between -0.0998 and -0.1001 V stopped, and none of 16 runs spread from -0.5 to +0.3 V. The state left by the idle share lies 6 to 7 µV from the comparator's switching point there (89.25 µV, at -0.09258 V), but the comparator's input pair is off until ph1 rises about 2 ns later, so the comparator plays no part. With the decimator replaced by sources that give the same rst_int and first, so that no XSPICE device is left and trtol stays at 1, none of 16 runs in the same band stopped. The stop is therefore the simulator's own, tied to the mixed-signal devices, and the circuit was not changed. At slow the same stop was met once, at -0.1240 V.
+
+Stop during a balanced decision
+   At -0.092578125 V and tt the state after the idle share lies within 0.1 µV of the comparator's switching point, and the run stopped at 654.335 ns, 2.3 ns after ph1 rose, with the same NaN. latch_p and latch_n had fallen together to 0.660 and 0.648 V and were parting, d still held 1.2 V, and ph1 stays high until about 700 ns. Without XSPICE devices, a bisection of the input down to 0.1 nV of state gave decisions of at most 2.6 ns (2.45 ns far from the switching point) and never stopped. In 54 windows at tt, d lay within 4.5 mV of a rail when ph1 fell. The circuit resolves, and the stop is the simulator's.
+
+Latch held at mid-supply by the integration method
+   In two windows at slow, with the state within a few tens of nanovolts of the switching point, latch_p and latch_n settled at 0.550 V and stayed there until ph1 fell 44 ns later. The comparator then made no decision, and d kept its previous value. Their difference changed sign at every time step (+1.4, -2.6, +2.9, -3.0 mV) and shrank as the steps grew from 1 to 7 ns. This is how Gear integration treats an unstable mode whose time constant is well below the step: the latch regenerates with about 0.23 ns at slow (from the decision times of the bisection), so steps above about 0.5 ns damp it instead. A real latch leaves the balance within a few nanoseconds, so this is not a circuit failure, but a noiseless deck can show a missing decision at an input that balances the latch. Neither d nor a latch of the clock generator was near mid-supply when ph1 fell.
+
+Step limit of the conversion decks (A/B runs)
+   A 5 ns step limit in place of 10 ns removed every stop of the windows above: none of 16 runs in the band around -0.1 V at tt, none of 26 runs of a bisection down to 0.1 nV of state at the switching point, and none of 16 runs around -0.124 V at slow. Whole 256-cycle conversions at tt, each one ``signoff sim`` while other runs shared the machine:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - input
+        - 10 ns limit (as locked)
+        - 5 ns limit
+      * - +0.9 V
+        - 223, 324 CPU s
+        - 223, 329 CPU s
+      * - -0.1 V
+        - stopped at 0.65 µs
+        - 117 (ideal 116.88), 322 CPU s
+      * - -0.092578125 V
+        - stopped at 0.654 µs in a 7.2-cycle window
+        - 118 (ideal 117.66), 329 CPU s
+
+   The limit is tighter and costs under 2 % of CPU time, but it changes the time points of the whole run, and the cause of the NaN is not known, so it may move stops to other inputs rather than remove them. The conversion decks now run at the 5 ns limit, and ``make sweep`` (doc/records/sweep.rst) runs them at every corner over full scale.
+
+Stops after the falling clock edge at the 5 ns limit (open)
+   With the drawn clock generator and the 1.5 µm input gates (commit b7e57ea), three of the fifteen 256-cycle conversions at tt in ``make sweep`` stopped with "Timestep too small ... cause unrecorded", at -0.0833, +0.25 and +0.995 of full scale, at 15.9553, 16.0553 and 22.2553 µs, each 5.3 to 5.5 ns after a falling clock edge, and the agree bench's conversion at -0.45 V stopped at 4.6553 µs in the CI run of that commit. None of the fifteen at slow stopped. The stops have not been traced to a node. A conversion that stops in the agree bench is run again at a 2.5 ns step limit, and the sweep reruns a stopped point at ten times tighter tolerance and at an input moved by 10 µV.
+
 Layout and extraction
 ---------------------
 
@@ -163,6 +235,33 @@ Clock edges late with the drawn loads
 A0 over cycles lower extracted
    The top plate (1.67 fF, mostly fringe of the Cs plate itself) and the T-switch middle node (0.78 fF) are reset every cycle. Extracted, A0 over cycles at slow is 951 against 1026 on the schematic. Any drawing of this device carries about 1.8 fF a side, so the A0 over cycles budget must count it.
 
+Clock edges 2 ns late in the first drawn clock generator
+   The first drawing of the clock generator (commit 664080a) put each phase's whole chain in one row and every net that leaves a chain on M3 tracks 0.42 µm apart in the channel between the two rows. The latest edge at slow and 85 C came 5.35 ns after clk, against 3.41 ns on the schematic (runs build/try/clkgen/r1-slow-85 and build/try/clkgen/sch-slow-85). ph1b, which the 0.3/0.15 µm first inverter drives to the three latches, carried 18 fF, 7 fF of it to the ph1 track beside it, which switches the other way, and the weak outputs of the delay pairs (fb1, fb2) each crossed the channel. Each row now holds one phase's NOR and first two inverters with the other phase's last two inverters and delay pair, so the delay outputs stay inside the row and the rows meet through ph1 and ph2 only. ph1b runs on its own M3 line over the upper row's N devices (5.6 fF), the tracks are 0.8 µm apart, and the reset gate sits beside the phase generator, which shortens ph2 by 23 µm.
+
+Latest edge above 2.7 ns with the drawn clock generator (open)
+   With the clock generator drawn and extracted (commit 1e3e693, which has the integrator's wider input gates), the clock generator bench reads the latest edge and the gap as follows (runs build/try/clkgen/merged-CORNER-TEMP):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - edge_delay_ns
+        - gap_ns
+      * - ss, 1.08 V, 85 C
+        - 4.51
+        - 2.48
+      * - ss, 1.08 V, -40 C
+        - 3.87
+        - 1.99
+      * - ff, 1.32 V, 85 C
+        - 2.33
+        - 1.41
+      * - ff, 1.32 V, -40 C
+        - 1.82
+        - 1.05
+
+   The schematic already misses 2.7 ns at slow (3.42 ns at 85 C, see "Phase gap under 1 ns at fast and -40 C on the schematic"). The drawn cell's wiring adds about 1.4 ns at slow and 85 C. The deck of the run at commit 9402d33 (build/try/clkgen/final-slow-85, 4.49 ns), rerun by ngspice with every wiring capacitance of the clock generator removed, reads 3.13 ns (build/try/clkgen/exp/f_none, and 4.49 ns for the unchanged copy). Removing the wiring of one group of nets at a time gives back 0.47 ns for the four delay-pair nodes (fb1a, fb1, fb2a, fb2, 1.1 to 1.3 fF each), 0.29 ns for the six other inner nodes of the chains (about 1 fF each), 0.25 ns for ph2 (7.4 fF), 0.23 ns for ph2d (11.3 fF) and 0.15 ns for ph1 (14.5 fF). Most of the loss is the 1 fF that any drawn node carries on the weak delay pair, and the same wiring lifts the gap at ff and -40 C from 0.90 to 1.05 ns. Meeting 2.7 ns needs a change of the circuit, such as a shorter delay pair that counts the wiring's own delay, within what the gap at fast allows.
+
 Magic's rules against the kit's deck
    Magic's full DRC flags TopMetal1 wider than 30 µm on the Cf plates (Slt.c) and MIM.e between plate straps in the top cell and contacts inside the device cells. The kit's KLayout deck, which is the one held in CI, exempts MIM plates and passes both.
 
@@ -170,7 +269,7 @@ Own rule scripts
    The KLayout DRC language has no ``minkowski_sum``, so LU.b grows the substrate ties through the underlying region. A first wide-spacing script merged every gap polygon, so short horizontal and vertical gaps meeting at a corner added up past 1 µm and gave false markers on a kit SRAM macro. Gaps are merged by direction and their run measured along it. KLayout exits 0 when it cannot write a report, and writes an empty report when a script fails, so ``layout/rules/check.py`` passes absolute paths, removes old reports first and fails on a missing, empty or unreadable report.
 
 Planted circuit fault no longer reached the simulation
-   The planted fault of the first cut lengthened the comparator's tail in its schematic only. Once the comparator is drawn, every configuration simulates its extracted layout, so a schematic-only slip changes nothing that runs and only breaks LVS. The circuit fault now shortens the delay inverters of the clock generator, which stays a schematic, and is caught by the phase gap row.
+   The planted fault of the first cut lengthened the comparator's tail in its schematic only. Once the comparator is drawn, every configuration simulates its extracted layout, so a schematic-only slip changes nothing that runs and only breaks LVS. The circuit fault now shortens the delay inverters of the clock generator and is caught by the phase gap row. Since the clock generator is drawn as well, the fault changes its layout script's device table together with its schematic (0.21 ns of gap at ff, -40 C, run build/try/clkgen/fault-fast--40).
 
 
 Model, logic and flow
@@ -190,6 +289,9 @@ Comparator noise estimate above its budget at fast
 
 A0 over cycles at fast over 110 cycles
    Over 110 cycles the model bench reads A0 of 567 at fast and the high input common mode and 903 at the low one (CI run of commit 8e210af), below the 601 and 812 of the integrator bench's 16-cycle window at the high common mode and above it at the low one. The two benches differ in window, starting state and input, and the cause of the difference was not traced. The model takes the lower value, and gives 59.0 dB at fast.
+
+Agree bench's conversion stopped in CI
+   In the CI run of commit b7e57ea the agree bench's transistor conversion at -0.45 V and tt stopped at 4.655 µs with "Timestep too small ... cause unrecorded", and both agreement rows went unmeasured. The same deck run by ``signoff sim`` as convert_neg gave code 80 at that commit, but the agree bench composes it with the kit's standard-cell netlist around signoff's header, so its time points differ. The stopped deck at a 2.5 ns step limit gave 80 in 461 CPU s (ngspice on the CI run's own deck, made while designing). The agree bench now runs a conversion that stops once more at 2.5 ns, as the model bench does for its A0 runs, and prints which attempt gave the code.
 
 Length captured a conversion late
    The logic bench showed that a change of length is captured in cycle 0 from the second synchroniser stage, which took its value at the rising edge that starts cycle N - 1. A change after that edge reaches the conversion after next. The decimator is right to do so (the synchroniser is needed), and the README and the datasheet now say when a change takes effect.

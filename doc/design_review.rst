@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of danpi was read by reviewers who had no part in it, working concrete cases by hand and with a behavioural model of the loop. The plan was fixed for each finding, and no requirement was eased. A second reading of the plan and the specification added cases 12 to 15. A review of a proposed common-mode lift of the integrator, which is not adopted, added cases 16 to 18. The table keeps each failing case with the test or run that now covers it. Where that test is not built or not met, the case stands in ``signoff/pending`` under the key given.
+The plan of danpi was read by reviewers who had no part in it, working concrete cases by hand and with a behavioural model of the loop. The plan was fixed for each finding, and no requirement was eased. A second reading of the plan and the specification added cases 12 to 15. A review of a proposed common-mode lift of the integrator, which is not adopted, added cases 16 to 18. A review of the plan's steps beyond the specification (the drawn modulator, the comparator's noise at fast, conversions at any input and a fine decimation mode), checked with a loop model and with no circuit simulated, added cases 19 to 23. The table keeps each failing case with the test or run that now covers it. Where that test is not built or not met, the case stands in ``signoff/pending`` under the key given.
 
 Findings
 --------
@@ -105,3 +105,28 @@ Findings
      - minor
      - Applies only if the lift is adopted.
      - Not adopted, so nothing covers it. Every deck runs at slow in CI.
+   * - 19
+     - The fine decimation mode's figures were optimistic. A loop model with the leakage as measured and the comparator's noise as built gives 58.2 to 58.8 dB at 256 cycles and 68.6 to 69.3 dB at 1024 cycles at fast, under the budgets of 60 and 70 dB, and 60.6 to 61.5 dB at 256 cycles at tt. A derivation of the ideal fine code without the sum of the integrator states comes out 2/K too steep.
+     - serious
+     - Budgets rebuilt with the measured leakage and a comparator noise of 0.38 mV (61.4 and 72.4 dB at fast). The ideal fine code is K(K + 1)(1 + Vin/VDDA)/4. The fine-mode rows wait for the comparator change.
+     - Not built yet: the fine mode is not in the decimator or the model (key ``review-fine-mode``). The comparator change that its budgets assume is in, and the model bench prints its noise estimate at every corner.
+   * - 20
+     - At 20 MHz the two reset windows are half as long. Scaled from the measured residues, a 64 mV overload leaves about 1.4 mV at slow (0.35 mV at tt) against 0.2 mV, which moves the next count code by about 0.7 code.
+     - serious
+     - The top of the clock range is set where the reset residue meets 0.2 mV at every corner, or the reset takes more cycles and every code formula carries the new K.
+     - Not built yet: the integrator bench's reset residue runs at 10 MHz only, and no overload at 20 MHz is recorded (key ``review-clock-range``).
+   * - 21
+     - A noise source at the comparator input would be an ideal source between the IP's blocks and would make each locked conversion row one random draw. Over 2000 seeds of a loop model at fast and +0.9 V the error ranges from -1.43 to +0.57 code against 1.27.
+     - serious
+     - The locked decks stay noiseless at their present or tighter tolerances. Each stop of a conversion is traced to its node, and a latch near mid-supply at the fall of ph1 is a circuit finding.
+     - ``make sweep`` runs 256-cycle conversions at inputs spread over full scale at every corner and 1024-cycle conversions at slow and fast, and keeps every run, stopped points rerun at ten times tighter tolerance and with the input moved by 10 µV (doc/records/sweep.rst). The traced stops are in the design notes. A first sweep found the input gates too weak at mid supply at slow (design notes, Input gates off at mid supply at slow); the sweep of the final design has not finished, and its record is not written (key ``sweep-record``), and some conversions still stop (key ``sweep-stops``).
+   * - 22
+     - The comparator change was costed at the fast corner's integration time. At slow the first stage integrates for 2.82 ns of a 3.4 ns decision, so doubling its capacitance gives about 6.2 ns, and doubling gives 0.41 mV at fast, above 0.4 mV. The ramp nodes swing rail to rail, which costs about 0.7 µW, and d changes up to about 10 ns after clk at slow, past the decimator's 8 ns input constraint.
+     - serious
+     - Ramp capacitance sized for 0.38 mV at fast (about 2.3 times the integration time), slow decision at most 7.5 ns, modulator power at most 7 µW, and d's input delay raised to the ph1 delay plus the slow decision time with the flow run again.
+     - The model bench's noise estimate at every corner, the comparator bench's decision times and offset sigma on the extracted comparator, the power rows of both configurations, and the flow's slack at slow and fast with the new constraint. In the CI run of commit 4e6a411 the noise estimate is 0.275, 0.203 and 0.354 mV at tt, slow and fast, the decision at 30 µV takes 5.83 ns at slow, the offset sigma is at most 2.15 mV and the nominal offset -0.099 mV, the flow's worst setup slack is 13.2 ns with d's input delay at 11.6 ns, and the macro draws 7.02 µW at tt, just over the 7 µW budget (key ``modulator-power-budget``).
+   * - 23
+     - Drawing the clock generator would make its slow edges later. The phase_delay row is met at slow with 0.10 ns to spare, the schematic estimates loads only on its outputs, drawing the integrator already moved ph1d from 2.65 to 3.64 ns, and slow at 85 C reads 3.40 ns. The gap cannot give the time back, because it is 1.20 ns at fast against 1 ns.
+     - serious
+     - Internal loads estimated before drawing, the delay taken out of the driver stages, and 0.3 ns of margin to 3 ns at slow at both ends of the temperature range.
+     - The clock generator bench, on the drawn and extracted clock generator loaded by the drawn core, runs phase_delay and phase_gap at every corner at -40 C and 85 C. phase_gap is met (1.05 ns at ff, -40 C). phase_delay is not: 3.87 ns at slow, 4.51 ns at ss and 85 C and 3.08 ns at tt and 85 C, after three resized variants on the schematic (design notes, Phase gap under 1 ns at fast and -40 C on the schematic, and Latest edge above 2.7 ns with the drawn clock generator; key ``danpi:spec:phase_delay``).

@@ -26,9 +26,10 @@ set_false_path -hold -from [get_ports rst_n]
 set_input_delay -clock clk 10 [get_ports length]
 set_false_path -hold -from [get_ports length]
 
-# The comparator changes d 2 to 8 ns after the rising edge, and d is
-# sampled on the falling edge
-set_input_delay -clock clk -max 8 [get_ports d]
+# The comparator changes d 2 to 11.6 ns after the rising edge: the drawn
+# clock generator raises ph1 up to 4.03 ns after clk at slow and 85 C, and the
+# slow decision takes up to 7.5 ns. d is sampled on the falling edge.
+set_input_delay -clock clk -max 11.6 [get_ports d]
 set_input_delay -clock clk -min 2 [get_ports d]
 
 # The clock generator latches rst_int and first while ph1 is high. Allow

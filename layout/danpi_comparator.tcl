@@ -75,6 +75,7 @@ set tailcell   [devicecell pmos 0.5 1 1 1]
 set clockp     [devicecell pmos 1 0.13 1 1]
 set clockn     [devicecell nmos 0.5 0.13 0 0]
 set clear      [devicecell nmos 0.3 0.13 0 1]
+set capacitor  [devicecell pmos 1.5 1 0 1]
 set drive      [devicecell nmos 2 1 0 1]
 set crossp     [devicecell pmos 1 0.13 0 0]
 set crossn     [devicecell nmos 0.5 0.13 0 0]
@@ -88,12 +89,13 @@ set bufferdown [devicecell nmos 0.15 0.5 0 0]
 # latch_p, d) above and the IN side below. This draws the upper half, or the
 # lower one with flip set, so that every wire of one side has an exact image.
 proc half {side} {
-    global clear drive crossp crossn precharge pmos06 pmos03 nmos03 bufferdown
+    global clear capacitor drive crossp crossn precharge pmos06 pmos03 nmos03 bufferdown
     set index [expr {$side eq "upper" ? 0 : 1}]
 
     # Place the second stage and the latch row by row
     foreach {names cell offset x y orient} [list \
         {Mclear_p Mclear_n}       $clear      0.095  13.2 4.05  0 \
+        {Mcap_p Mcap_n}           $capacitor  0.095  10.6 4.9   0 \
         {Mdrive_p Mdrive_n}       $drive      0.095  14.7 4.9   h \
         {Mcross_np Mcross_nn}     $crossn     0      16.2 4.15  h \
         {Mbuffer_pn Mbuffer_nn}   $bufferdown 0      18.6 3.975 h \
@@ -109,8 +111,9 @@ proc half {side} {
         device [lindex $names $index] $cell $offset $x $y $orient
     }
 
-    # Draw the wells
+    # Draw the wells, the pair's reaching up to the ramp capacitor
     rect nwell 0 0 13.35 3.0
+    rect nwell 9.3 0 11.9 5.96
     rect nwell 15.2 0 24.2 2.2
 
     # Draw the substrate tie and VSSA rail along the outer edge
@@ -146,6 +149,13 @@ proc half {side} {
     via1 12.55 3.45
     rect metal1 14.5 3.3 14.9 3.76
     via1 14.7 3.45
+
+    # Tie the ramp capacitor's gate to the ramp line and its diffusions to VDDA
+    rect metal1 10.45 3.8 10.75 4.06
+    via1 10.6 3.93
+    rect metal2 10.5 3.35 10.7 4.13
+    rect metal1 9.3 5.45 11.42 5.95
+    rect metal1 9.3 3.05 9.56 5.95
 
     # Drive the tail and clear gates from clkb
     rect metal1 13.2 0 13.5 3.76

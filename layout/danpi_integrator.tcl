@@ -156,6 +156,8 @@ set nmos_900 [mos_cell nmos 0.9 0.13]
 set nmos_join [mos_cell nmos 0.15 1]
 set nmos_keep [mos_cell nmos 0.15 1.2]
 set pmos_min [mos_cell pmos 0.15 0.13]
+set pmos_input [mos_cell pmos 1.5 0.13]
+set nmos_input [mos_cell nmos 1.5 0.13]
 set pmos_keep [mos_cell pmos 0.15 0.33]
 set pmos_join [mos_cell pmos 0.15 1]
 set cap_cs [device_cell cap_cmim w 4.03 l 4.03]
@@ -167,9 +169,9 @@ load $cell
 
 # Columns of the two halves: P and N names, cell, x, drain and source nets, gate line
 set columns [list \
-    MIPP MIPN $pmos_min 11.0 in bot ph1db \
+    MIPP MIPN $pmos_input 11.0 in bot ph1db \
     MHP MLN $pmos_min 14.0 bot vddr sela \
-    MINP MINN $nmos_min 17.5 in bot ph1d \
+    MINP MINN $nmos_input 17.5 in bot ph1d \
     MLP MHN $nmos_min 20.5 bot vssr selb \
     MTP MTN $nmos_400 23.5 VSSA top ph1 \
     MTAP MTAN $nmos_300 25.5 top mid ph2 \

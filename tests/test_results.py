@@ -185,3 +185,45 @@ def test_about_texts_come_from_the_configuration(tmp_path):
     (tmp_path / "b.toml").write_text("[[spec]\n")
     with pytest.raises(results.ResultsError):
         results.read_abouts([tmp_path / "b.toml"])
+
+
+def test_points_of_a_row_are_kept_in_order(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "phase_delay,slow temp=-40,3.8745,ns,configured\n"
+                    "phase_delay,slow temp=85,4.5142,ns,configured\n"
+                    "phase_delay,fast temp=85,2.3347,ns,configured\n"
+                    "phase_delay,fast temp=-40,1.8239,ns,configured\n", encoding="utf-8")
+    values = results.read_values(path)
+    assert results.format_value(values["phase_delay"]["slow"]) == "3.874 at temp=-40; 4.514 at temp=85"
+    assert results.format_value(values["phase_delay"]["fast"]) == "2.335 at temp=85; 1.824 at temp=-40"
+    assert results.format_value(values["phase_delay"].get("tt")) == "not run"
+
+
+def test_points_and_plain_values_of_one_corner_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "phase_gap,fast,1.2,ns,configured\n"
+                    "phase_gap,fast temp=-40,1.05,ns,configured\n", encoding="utf-8")
+    with pytest.raises(results.ResultsError):
+        results.read_values(path)
+
+
+def test_minutes_of_at_points_count_to_their_corner(tmp_path):
+    for run, start, end in (("slow_temp_-40", 0, 60), ("slow_temp_85", 100, 220)):
+        folder = tmp_path / "spec" / "clkgen" / run
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text("deck", encoding="utf-8")
+        (folder / "run.log").write_text("log", encoding="utf-8")
+        os.utime(folder / "run.sp", (start, start))
+        os.utime(folder / "run.log", (end, end))
+    assert results.run_minutes(tmp_path / "spec") == {("clkgen", "slow"): pytest.approx(3.0)}
+
+
+def test_plain_value_after_points_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "phase_gap,fast temp=-40,1.05,ns,configured\n"
+                    "phase_gap,fast,1.2,ns,configured\n", encoding="utf-8")
+    with pytest.raises(results.ResultsError):
+        results.read_values(path)

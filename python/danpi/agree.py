@@ -1,5 +1,6 @@
 """Model and transistor codes of the 256-cycle conversions side by side."""
 
+import re
 import sys
 
 from danpi import blocks, codes, model
@@ -9,10 +10,48 @@ CONVERSIONS = {"neg": ("benches/convert_neg.sp", -0.45), "pos": ("benches/conver
 CYCLES = 256
 SEED = 1
 
+# Step limits of the transistor conversions, tried in turn. A conversion that
+# stops with a time step too small is run again at the next, tighter limit.
+STEP_LIMITS = ("5n", "2.5n")
+TRAN = re.compile(r"^\.tran (\S+) \{tstop\} uic$", re.M)
+
 
 def difference(model_code, transistor_code):
     """Model code minus transistor code."""
     return model_code - transistor_code
+
+
+def with_step_limit(deck_text, limit):
+    """The deck with its one transient line held to the given step limit."""
+    found = TRAN.findall(deck_text)
+    if len(found) != 1:
+        raise blocks.BlockError(f"expected one '.tran STEP {{tstop}} uic' line, found {len(found)}")
+    if found[0] != STEP_LIMITS[0]:
+        raise blocks.BlockError(f"the deck's step limit is {found[0]}, not {STEP_LIMITS[0]}")
+    return TRAN.sub(f".tran {limit} {{tstop}} uic", deck_text)
+
+
+def convert(name, deck_text, process, log, run_path, folder):
+    """Code of a transistor conversion, run again at a tighter step limit if it stopped."""
+    for attempt, limit in enumerate(STEP_LIMITS):
+        if attempt > 0:
+            progress(f"convert_{name} stopped; running it again with a {limit} step limit")
+            label = f"convert_{name}_attempt{attempt + 1}"
+            process, log, run_path = blocks.start(label, with_step_limit(deck_text, limit), folder)
+        try:
+            blocks.finish(f"convert_{name}", process, log, run_path, ())
+        except blocks.BlockError:
+            text = (run_path / "run.log").read_text(encoding="utf-8", errors="replace")
+            if "Timestep too small" not in text or attempt + 1 == len(STEP_LIMITS):
+                raise
+            continue
+        text = (run_path / "run.log").read_text(encoding="utf-8", errors="replace")
+        figures = codes.read_figures(text)
+        if figures["valid_count"] < 1:
+            raise blocks.BlockError(f"convert_{name}: no valid pulse was seen")
+        print(f"transistor_{name}_attempt = {attempt + 1}")
+        return int(figures["code"])
+    raise blocks.BlockError(f"convert_{name}: no step limit left")
 
 
 def main():
@@ -23,23 +62,19 @@ def main():
 
         # Start both transistor conversions, then the block simulations beside them
         running = {}
+        decks = {}
         for name, (deck, _) in CONVERSIONS.items():
             progress(f"starting the transistor conversion {name}")
-            running[name] = blocks.start(f"convert_{name}", blocks.compose(deck, header, netlist),
-                                         folder)
+            decks[name] = with_step_limit(blocks.compose(deck, header, netlist), STEP_LIMITS[0])
+            running[name] = blocks.start(f"convert_{name}", decks[name], folder)
         try:
             results, settle_ns, noise_mv = blocks.simulate(folder / "blocks")
             blocks.print_figures(results, settle_ns, noise_mv)
 
             # Read the transistor codes
             transistor = {}
-            for name, (process, log, run_path) in running.items():
-                blocks.finish(f"convert_{name}", process, log, run_path, ())
-                text = (run_path / "run.log").read_text(encoding="utf-8", errors="replace")
-                figures = codes.read_figures(text)
-                if figures["valid_count"] < 1:
-                    raise blocks.BlockError(f"convert_{name}: no valid pulse was seen")
-                transistor[name] = int(figures["code"])
+            for name, (process, log, run_path) in list(running.items()):
+                transistor[name] = convert(name, decks[name], process, log, run_path, folder)
         finally:
             # Stop a conversion still going when anything before has failed
             blocks.stop(running.values())

@@ -34,8 +34,19 @@ def read_values(path):
             value = float(row["value"])
         except (TypeError, ValueError) as err:
             raise ResultsError(f"{path}: unreadable value {row['value']!r} of row {row['row']}") from err
-        corner = row["where"].split(",")[0].strip()
-        values.setdefault(row["row"], {})[corner] = (value, row["unit"], row["netlist"])
+        # A row with an at setting has one value a point, such as "slow temp=85"
+        where = row["where"].split(",")[0].strip()
+        corner, _, point = where.partition(" ")
+        by_corner = values.setdefault(row["row"], {})
+        earlier = by_corner.get(corner)
+        if earlier is not None and (not point or not isinstance(earlier[0], tuple)):
+            raise ResultsError(f"{path}: row {row['row']} has two plain values or mixes points and "
+                               f"plain values at {corner}")
+        if not point:
+            by_corner[corner] = (value, row["unit"], row["netlist"])
+            continue
+        points = earlier[0] if earlier is not None else ()
+        by_corner[corner] = (points + ((point, value),), row["unit"], row["netlist"])
     return values
 
 
@@ -82,7 +93,8 @@ def run_minutes(spec_folder):
             if not found:
                 continue
             deck, log = found[0]
-            corner = run.split("_sample_")[0]
+            # Runs of a corner's samples and at points count to the corner
+            corner = run.split("_")[0]
             spent = max(0.0, os.path.getmtime(log) - os.path.getmtime(deck)) / 60.0
             key = (bench, corner)
             minutes[key] = minutes.get(key, 0.0) + spent
@@ -93,6 +105,8 @@ def format_value(entry):
     if entry is None:
         return "not run"
     value, _unit, _netlist = entry
+    if isinstance(value, tuple):
+        return "; ".join(f"{number:.4g} at {point}" for point, number in value)
     return f"{value:.4g}"
 
 
@@ -116,8 +130,10 @@ def table(runs, run, cpu_minutes=None):
     verdicts = ", ".join(f"{name} SIGNOFF {verdict}" for name, _, _, verdict, _, _ in runs)
     lines = [
         f"Figures from {run}. Verdicts of that run: {verdicts}. The netlist column is signoff's: "
-        "layout where the figure's run simulated every cell of the project extracted from its layout, "
-        "schematic where any cell of the run was simulated from its schematic.",
+        "layout (configured, in the models configuration) where the figure's run simulated every cell "
+        "extracted from its layout, the kit's buffers from the kit's own, and schematic where any cell of "
+        "the run was simulated from its schematic. A row with points at both ends of the temperature "
+        "range gives each point.",
         "",
         "| configuration | row | limit | unit | tt | slow | fast | netlist | status |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -200,7 +216,8 @@ def splice(readme_text, body, begin=BEGIN, end_marker=END):
 DATASHEET_ROWS = (
     "convert_neg", "convert_pos", "convert_neg_20mhz", "convert_pos_20mhz", "sndr", "agree_neg",
     "agree_pos", "power", "decision_up", "decision_down", "offset_nominal", "offset_sigma", "settle",
-    "a0_share", "a0_cycles_hicm", "a0_cycles_locm", "reset_residue", "flow_setup_slow",
+    "a0_share", "a0_cycles_hicm", "a0_cycles_locm", "reset_residue", "phase_gap", "phase_delay",
+    "flow_setup_slow",
     "flow_hold_slow", "flow_setup_fast", "flow_hold_fast", "flow_route", "logic_bench",
     "logic_reset",
 )

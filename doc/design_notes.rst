@@ -76,7 +76,7 @@ A0 over cycles at fast (open)
    Attempt 3 (in a copy of the design, not adopted): the two top-plate switches to VSSA were replaced by one switch joining the top plates in phase 1, and two 49 fF capacitors from IP and IN to a node driven as the inverse of rst lift the common mode by about 0.1 V when the reset ends. The integrator bench then read 955 and 956 at fast, 998 and 999 at tt, 1002 and 1003 at slow, with every other integrator row met, and 4.02 µW in the power bench at tt. The floating top plates need an initial condition in the bench for the operating point at slow. This changes the sampling scheme of the plan (top plates no longer sample at VSS), so it waits for its own review and for conversions at every corner before it goes in.
 
 Input gates off at mid supply at slow
-   The first conversion sweep (commit f38bf4b, interrupted after 33 of its 47 points) read 121 at -0.09 V and 122 at -0.0832 V at slow, against 116.88 and 117.68, while every other point landed within 0.72 code. The decisions of the -0.09 V run, read from the latched d, settle into a pattern of 0.476 ones against 0.458, so the loop saw about -0.05 V. The input transmission gates were 0.15/0.13 µm. At ss, 1.08 V, -40 C, with both sides at 0.54 V, such a gate conducts 1.85 MΩ (114 kΩ at 0.45 V, 7.8 kΩ at 0.2 V), a time constant of 46 ns with Cs against a ph1d of about 45 ns, so the sample kept part of the reference level of the phase before and the loop locked toward alternate decisions. On the schematic integrator the same conversion read 120 with 0.15 µm gates and 117 with 1.5 µm gates (``signoff sim`` of the sweep deck at slow, made while designing). The four input gates are now 1.5 µm wide, which puts 185 kΩ at mid supply. Their charge is sampled on the bottom plates after the top plates have opened, so to first order it does not reach the integrator. The rows of the integrator bench and the conversions were run again with them.
+   The first conversion sweep (run on a working state of the design before this fix, not kept as a commit, and interrupted after 33 of its 47 points) read 121 at -0.09 V and 122 at -0.0832 V at slow, against 116.88 and 117.68, while every other point landed within 0.72 code. The decisions of the -0.09 V run, read from the latched d, settle into a pattern of 0.476 ones against 0.458, so the loop saw about -0.05 V. The input transmission gates were 0.15/0.13 µm. At ss, 1.08 V, -40 C, with both sides at 0.54 V, such a gate conducts 1.85 MΩ (114 kΩ at 0.45 V, 7.8 kΩ at 0.2 V), a time constant of 46 ns with Cs against a ph1d of about 45 ns, so the sample kept part of the reference level of the phase before and the loop locked toward alternate decisions. On the schematic integrator the same conversion read 120 with 0.15 µm gates and 117 with 1.5 µm gates (``signoff sim`` of the sweep deck at slow, made while designing). The four input gates are now 1.5 µm wide, which puts 185 kΩ at mid supply. Their charge is sampled on the bottom plates after the top plates have opened, so to first order it does not reach the integrator. The rows of the integrator bench and the conversions were run again with them.
 
 Clock generator bench stopped at slow and -40 C
    The clock generator's own bench stopped at ss, 1.08 V, -40 C with "Timestep too small ... trouble with node rst_int" 6 ns after a rising clock edge, at a 0.5 ns step limit. At reltol 1e-5 or at a 0.25 ns step limit it runs through (edge delay 2.92 and 2.92 ns). The bench now runs at 0.25 ns, in about 18 s a run.
@@ -206,7 +206,7 @@ Step limit of the conversion decks (A/B runs)
    The limit is tighter and costs under 2 % of CPU time, but it changes the time points of the whole run, and the cause of the NaN is not known, so it may move stops to other inputs rather than remove them. The conversion decks now run at the 5 ns limit, and ``make sweep`` (doc/records/sweep.rst) runs them at every corner over full scale.
 
 Stops after the falling clock edge at the 5 ns limit (open)
-   With the drawn clock generator and the 1.5 µm input gates (commit b7e57ea), three of the fifteen 256-cycle conversions at tt in ``make sweep`` stopped with "Timestep too small ... cause unrecorded", at -0.0833, +0.25 and +0.995 of full scale, at 15.9553, 16.0553 and 22.2553 µs, each 5.3 to 5.5 ns after a falling clock edge, and the agree bench's conversion at -0.45 V stopped at 4.6553 µs in the CI run of that commit. None of the fifteen at slow stopped. The stops have not been traced to a node. A conversion that stops in the agree bench is run again at a 2.5 ns step limit, and the sweep reruns a stopped point at ten times tighter tolerance and at an input moved by 10 µV.
+   With the drawn clock generator and the 1.5 µm input gates (a working state before commit d873bbc, not kept as a commit), three of the fifteen 256-cycle conversions at tt in ``make sweep`` stopped with "Timestep too small ... cause unrecorded", at -0.0833, +0.25 and +0.995 of full scale, at 15.9553, 16.0553 and 22.2553 µs, each 5.3 to 5.5 ns after a falling clock edge, and the agree bench's conversion at -0.45 V stopped at 4.6553 µs in a CI run of that state. None of the fifteen at slow stopped. The stops have not been traced to a node. A conversion that stops in the agree bench is run again at a 2.5 ns step limit, and the sweep reruns a stopped point at ten times tighter tolerance and at an input moved by 10 µV.
 
 Layout and extraction
 ---------------------
@@ -236,10 +236,10 @@ A0 over cycles lower extracted
    The top plate (1.67 fF, mostly fringe of the Cs plate itself) and the T-switch middle node (0.78 fF) are reset every cycle. Extracted, A0 over cycles at slow is 951 against 1026 on the schematic. Any drawing of this device carries about 1.8 fF a side, so the A0 over cycles budget must count it.
 
 Clock edges 2 ns late in the first drawn clock generator
-   The first drawing of the clock generator (commit 664080a) put each phase's whole chain in one row and every net that leaves a chain on M3 tracks 0.42 µm apart in the channel between the two rows. The latest edge at slow and 85 C came 5.35 ns after clk, against 3.41 ns on the schematic (runs build/try/clkgen/r1-slow-85 and build/try/clkgen/sch-slow-85). ph1b, which the 0.3/0.15 µm first inverter drives to the three latches, carried 18 fF, 7 fF of it to the ph1 track beside it, which switches the other way, and the weak outputs of the delay pairs (fb1, fb2) each crossed the channel. Each row now holds one phase's NOR and first two inverters with the other phase's last two inverters and delay pair, so the delay outputs stay inside the row and the rows meet through ph1 and ph2 only. ph1b runs on its own M3 line over the upper row's N devices (5.6 fF), the tracks are 0.8 µm apart, and the reset gate sits beside the phase generator, which shortens ph2 by 23 µm.
+   The first drawing of the clock generator (a working state, not kept as a commit) put each phase's whole chain in one row and every net that leaves a chain on M3 tracks 0.42 µm apart in the channel between the two rows. The latest edge at slow and 85 C came 5.35 ns after clk, against 3.41 ns on the schematic (runs build/try/clkgen/r1-slow-85 and build/try/clkgen/sch-slow-85). ph1b, which the 0.3/0.15 µm first inverter drives to the three latches, carried 18 fF, 7 fF of it to the ph1 track beside it, which switches the other way, and the weak outputs of the delay pairs (fb1, fb2) each crossed the channel. Each row now holds one phase's NOR and first two inverters with the other phase's last two inverters and delay pair, so the delay outputs stay inside the row and the rows meet through ph1 and ph2 only. ph1b runs on its own M3 line over the upper row's N devices (5.6 fF), the tracks are 0.8 µm apart, and the reset gate sits beside the phase generator, which shortens ph2 by 23 µm.
 
 Latest edge above 2.7 ns with the drawn clock generator (open)
-   With the clock generator drawn and extracted (commit 1e3e693, which has the integrator's wider input gates), the clock generator bench reads the latest edge and the gap as follows (runs build/try/clkgen/merged-CORNER-TEMP):
+   With the clock generator drawn and extracted (a working state with the integrator's wider input gates, not kept as a commit), the clock generator bench reads the latest edge and the gap as follows (runs build/try/clkgen/merged-CORNER-TEMP):
 
    .. list-table::
       :header-rows: 1
@@ -260,7 +260,7 @@ Latest edge above 2.7 ns with the drawn clock generator (open)
         - 1.82
         - 1.05
 
-   The schematic already misses 2.7 ns at slow (3.42 ns at 85 C, see "Phase gap under 1 ns at fast and -40 C on the schematic"). The drawn cell's wiring adds about 1.4 ns at slow and 85 C. The deck of the run at commit 9402d33 (build/try/clkgen/final-slow-85, 4.49 ns), rerun by ngspice with every wiring capacitance of the clock generator removed, reads 3.13 ns (build/try/clkgen/exp/f_none, and 4.49 ns for the unchanged copy). Removing the wiring of one group of nets at a time gives back 0.47 ns for the four delay-pair nodes (fb1a, fb1, fb2a, fb2, 1.1 to 1.3 fF each), 0.29 ns for the six other inner nodes of the chains (about 1 fF each), 0.25 ns for ph2 (7.4 fF), 0.23 ns for ph2d (11.3 fF) and 0.15 ns for ph1 (14.5 fF). Most of the loss is the 1 fF that any drawn node carries on the weak delay pair, and the same wiring lifts the gap at ff and -40 C from 0.90 to 1.05 ns. Meeting 2.7 ns needs a change of the circuit, such as a shorter delay pair that counts the wiring's own delay, within what the gap at fast allows.
+   The schematic already misses 2.7 ns at slow (3.42 ns at 85 C, see "Phase gap under 1 ns at fast and -40 C on the schematic"). The drawn cell's wiring adds about 1.4 ns at slow and 85 C. The deck of a run on a working state of the drawn cell, not kept as a commit (build/try/clkgen/final-slow-85, 4.49 ns), rerun by ngspice with every wiring capacitance of the clock generator removed, reads 3.13 ns (build/try/clkgen/exp/f_none, and 4.49 ns for the unchanged copy). Removing the wiring of one group of nets at a time gives back 0.47 ns for the four delay-pair nodes (fb1a, fb1, fb2a, fb2, 1.1 to 1.3 fF each), 0.29 ns for the six other inner nodes of the chains (about 1 fF each), 0.25 ns for ph2 (7.4 fF), 0.23 ns for ph2d (11.3 fF) and 0.15 ns for ph1 (14.5 fF). Most of the loss is the 1 fF that any drawn node carries on the weak delay pair, and the same wiring lifts the gap at ff and -40 C from 0.90 to 1.05 ns. Meeting 2.7 ns needs a change of the circuit, such as a shorter delay pair that counts the wiring's own delay, within what the gap at fast allows.
 
 Magic's rules against the kit's deck
    Magic's full DRC flags TopMetal1 wider than 30 µm on the Cf plates (Slt.c) and MIM.e between plate straps in the top cell and contacts inside the device cells. The kit's KLayout deck, which is the one held in CI, exempts MIM plates and passes both.
@@ -291,7 +291,7 @@ A0 over cycles at fast over 110 cycles
    Over 110 cycles the model bench reads A0 of 567 at fast and the high input common mode and 903 at the low one (CI run of commit 8e210af), below the 601 and 812 of the integrator bench's 16-cycle window at the high common mode and above it at the low one. The two benches differ in window, starting state and input, and the cause of the difference was not traced. The model takes the lower value, and gives 59.0 dB at fast.
 
 Agree bench's conversion stopped in CI
-   In the CI run of commit b7e57ea the agree bench's transistor conversion at -0.45 V and tt stopped at 4.655 µs with "Timestep too small ... cause unrecorded", and both agreement rows went unmeasured. The same deck run by ``signoff sim`` as convert_neg gave code 80 at that commit, but the agree bench composes it with the kit's standard-cell netlist around signoff's header, so its time points differ. The stopped deck at a 2.5 ns step limit gave 80 in 461 CPU s (ngspice on the CI run's own deck, made while designing). The agree bench now runs a conversion that stops once more at 2.5 ns, as the model bench does for its A0 runs, and prints which attempt gave the code.
+   In a CI run of a working state before commit d873bbc (not kept as a commit) the agree bench's transistor conversion at -0.45 V and tt stopped at 4.655 µs with "Timestep too small ... cause unrecorded", and both agreement rows went unmeasured. The same deck run by ``signoff sim`` as convert_neg gave code 80 on that state, but the agree bench composes it with the kit's standard-cell netlist around signoff's header, so its time points differ. The stopped deck at a 2.5 ns step limit gave 80 in 461 CPU s (ngspice on the CI run's own deck, made while designing). The agree bench now runs a conversion that stops once more at 2.5 ns, as the model bench does for its A0 runs, and prints which attempt gave the code.
 
 Length captured a conversion late
    The logic bench showed that a change of length is captured in cycle 0 from the second synchroniser stage, which took its value at the rising edge that starts cycle N - 1. A change after that edge reaches the conversion after next. The decimator is right to do so (the synchroniser is needed), and the README and the datasheet now say when a change takes effect.

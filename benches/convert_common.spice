@@ -32,10 +32,12 @@ xdut inp inn clk rst_n length code0 code1 code2 code3 code4 code5 code6 code7 co
 .csparam vdd_v={vdd}
 .csparam vin_v={vin}
 .csparam tclk_s={tclk}
-.options method=gear reltol=1e-3 chgtol=1e-15
+.options method=gear reltol=5e-4 chgtol=1e-15
 * The XSPICE devices make ngspice lower trtol to 1. Raising it again with
 * xtrtol, trapezoidal integration, or chgtol at 1e-14 each stopped some of the
 * six conversions with a time step too small, so only chgtol is relaxed.
+* At reltol 1e-3 some inputs stopped with a time step too small during the
+* comparator's decision; 5e-4 halves the steps there.
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .save v(xdut.xmod.xclk.ph2d) v(xdut.xmod.xclk.dl) v(xdut.xmod.xclk.firstl) v(xdut.xmod.xclk.rstl)
 * Start from zero node voltages, because the operating point of the clock

@@ -205,8 +205,14 @@ Step limit of the conversion decks (A/B runs)
 
    The limit is tighter and costs under 2 % of CPU time, but it changes the time points of the whole run, and the cause of the NaN is not known, so it may move stops to other inputs rather than remove them. The conversion decks now run at the 5 ns limit, and ``make sweep`` (doc/records/sweep.rst) runs them at every corner over full scale.
 
-Stops after the falling clock edge at the 5 ns limit (open)
-   With the drawn clock generator and the 1.5 µm input gates (a working state before commit d873bbc, not kept as a commit), three of the fifteen 256-cycle conversions at tt in ``make sweep`` stopped with "Timestep too small ... cause unrecorded", at -0.0833, +0.25 and +0.995 of full scale, at 15.9553, 16.0553 and 22.2553 µs, each 5.3 to 5.5 ns after a falling clock edge, and the agree bench's conversion at -0.45 V stopped at 4.6553 µs in a CI run of that state. None of the fifteen at slow stopped. The stops have not been traced to a node. A conversion that stops in the agree bench is run again at a 2.5 ns step limit, and the sweep reruns a stopped point at ten times tighter tolerance and at an input moved by 10 µV.
+Stops during the comparator's decision at reltol 1e-3
+   With the drawn clock generator and the 1.5 µm input gates, three of the fifteen 256-cycle conversions at tt stopped with "Timestep too small ... cause unrecorded" at reltol 1e-3 and the 5 ns limit, at -0.0833, +0.25 and +0.995 of full scale, at 15.9553, 16.0553 and 22.2553 µs, each about 5.3 ns after a rising clock edge (the clock rises at 50 ns + n·100 ns; an earlier version of this note said falling), and the agree bench's conversion at -0.45 V stopped at 4.6553 µs in a CI run of a working state before commit d873bbc. The sweep of commit ddc937e (doc/records/sweep_reltol_1e-3.rst) stopped at the same three points at the same times, so the stops repeat exactly. None of the fifteen points at slow or at fast stopped, nor either 1024-cycle conversion, and each stopped point ran through both at ten times tighter tolerance and with its input moved by 10 µV, with codes 117, 159 and 254 each time.
+
+   The +0.25 point was traced with ngspice on the deck of ``signoff sim benches/records.toml convert_sweep --corner tt --at vin=0.3`` with the loop's nodes saved (made while designing), which stopped at 16.0553 µs again. ph1 had risen about 2.5 ns before and stays high for another 45 ns. At the last accepted point, 5.32 ns after the clock edge, the comparator's latch_p and latch_n were falling together through 0.78 and 0.82 V, with time steps of 0.12 to 0.15 ns; its ramps stood at 0.42 V, d and db at their rails, and every latch of the clock generator (dl, firstl, rstl and their three latch nodes) at its rail. In the 155 earlier cycles of the same run the latch nodes crossed 0.6 V 5.49 to 5.93 ns after the clock edge, so the run stops in the middle of an ordinary decision, not at a balance. Neither d nor a latch of the clock generator is near mid-supply when ph1 falls, so the circuit was not changed.
+
+   trtol cannot be set below 1 (xtrtol takes an integer: 0.5 became 0, and the run stopped at its first step). At reltol 5e-4, with nothing else changed, the three stopped decks ran through with codes 117, 159 and 254 in 419 to 432 CPU s, against 360 to 370 s for the points of the same sweep that ran through at 1e-3 (ngspice on the three decks, made while designing, while the sweep shared the machine). The conversion decks now run at reltol 5e-4, and their tight variants at 5e-5. The recorded conversion at +0.9 V, fast and the low input common mode, which stopped at 17.05 µs at 1e-3, reads 214 at 5e-4 (doc/records/common_mode_low_pos.rst).
+
+   In the sweep at 5e-4 (doc/records/sweep.rst, run on commit ddc937e with this change not yet committed) all 47 conversions ran through, each with the code it gave at 1e-3 where that ran through, within 0.705 code of ideal (0.625 code at 256 cycles). A 256-cycle run took 382 to 496 CPU s, against 310 to 392 s in the sweep at 1e-3, and the two 1024-cycle runs 1747 and 1953 s against 1381 and 1513 s; for part of the run ten conversions shared the eight cores. The cause of the NaN was not found; at the tighter tolerance no point of the sweep met it.
 
 Layout and extraction
 ---------------------

@@ -74,7 +74,7 @@ Findings
      - A0 measured with the reference idled by the joined bottom plates leaves IP and IN near 0 V whatever the input common mode. At fast, 85 C and common mode VDDA/2 + 0.1 V the nodes really sit near -0.1 V, where the off switches leak about 12 times more, so an A0 of 900 may really be about 390. Holding first high also resets the integrator every phase 1.
      - serious
      - Leakage is measured with the reference active, as the decay of the difference between two starting states under the same d sequence, at input common mode VDDA/2 ± 0.1 V.
-     - The integrator bench's ``a0_cycles_hicm`` and ``a0_cycles_locm``, and the model bench's A0 over 110 cycles at both common modes. Conversions at fast at both common-mode limits are recorded by ``make records`` (doc/records/common_mode_*.rst). The one at +0.9 V and the low common mode stopped with a time step too small, and its case stands in ``signoff/pending`` (key ``review-common-mode-low-pos``).
+     - The integrator bench's ``a0_cycles_hicm`` and ``a0_cycles_locm``, and the model bench's A0 over 110 cycles at both common modes. Conversions at fast at both common-mode limits are recorded by ``make records`` (doc/records/common_mode_*.rst). The one at +0.9 V and the low common mode stopped with a time step too small at the conversion decks' earlier reltol of 1e-3 (doc/records/common_mode_low_pos_reltol_1e-3.rst); at their present 5e-4 it reads 214 (doc/records/common_mode_low_pos.rst), the code it gave at ten times tighter tolerance. The other records were made at 1e-3 and have not been run again.
    * - 13
      - The extracted comparator is bound on two figures and the drawn core is the comparator with the integrator's switches and capacitors. Cells checked apart pass even when the core swaps IP and IN between them, which makes the drawn loop positive feedback.
      - serious
@@ -119,7 +119,7 @@ Findings
      - A noise source at the comparator input would be an ideal source between the IP's blocks and would make each locked conversion row one random draw. Over 2000 seeds of a loop model at fast and +0.9 V the error ranges from -1.43 to +0.57 code against 1.27.
      - serious
      - The locked decks stay noiseless at their present or tighter tolerances. Each stop of a conversion is traced to its node, and a latch near mid-supply at the fall of ph1 is a circuit finding.
-     - ``make sweep`` runs 256-cycle conversions at inputs spread over full scale at every corner and 1024-cycle conversions at slow and fast, and keeps every run, stopped points rerun at ten times tighter tolerance and with the input moved by 10 µV (doc/records/sweep.rst). The traced stops are in the design notes. A first sweep found the input gates too weak at mid supply at slow (design notes, Input gates off at mid supply at slow); the sweep of the final design has not finished, and its record is not written (key ``sweep-record``), and some conversions still stop (key ``sweep-stops``).
+     - ``make sweep`` runs 256-cycle conversions at inputs spread over full scale at every corner and 1024-cycle conversions at slow and fast, and keeps every run, stopped points rerun at ten times tighter tolerance and with the input moved by 10 µV (doc/records/sweep.rst). The traced stops are in the design notes. A first sweep found the input gates too weak at mid supply at slow (design notes, Input gates off at mid supply at slow). At reltol 1e-3 three points at tt stopped in the middle of a comparator decision, with d and every latch of the clock generator at a rail (doc/records/sweep_reltol_1e-3.rst; design notes, Stops during the comparator's decision at reltol 1e-3). The conversion decks now run at reltol 5e-4, and all 47 conversions of the sweep at that setting ran through (doc/records/sweep.rst).
    * - 22
      - The comparator change was costed at the fast corner's integration time. At slow the first stage integrates for 2.82 ns of a 3.4 ns decision, so doubling its capacitance gives about 6.2 ns, and doubling gives 0.41 mV at fast, above 0.4 mV. The ramp nodes swing rail to rail, which costs about 0.7 µW, and d changes up to about 10 ns after clk at slow, past the decimator's 8 ns input constraint.
      - serious

@@ -34,7 +34,7 @@ xdut inp inn clk rst_n length code0 code1 code2 code3 code4 code5 code6 code7 co
 .csparam tclk_s={tclk}
 * Same settings as the 256-cycle deck, benches/convert_common.spice, which
 * gives their reasons
-.options method=gear reltol=1e-3 chgtol=1e-15
+.options method=gear reltol=5e-4 chgtol=1e-15
 .save v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .save v(xdut.xmod.xclk.ph2d) v(xdut.xmod.xclk.dl) v(xdut.xmod.xclk.firstl) v(xdut.xmod.xclk.rstl)
 .tran 5n {tstop} uic

@@ -2,6 +2,6 @@ danpi 1024-cycle conversion at an input set from the command line, 10 MHz, ten t
 
 .param tclk=100n
 .include benches/records/convert_long.spice
-.options reltol=1e-4 chgtol=1e-16
+.options reltol=5e-5 chgtol=1e-16
 
 .end

@@ -5,18 +5,22 @@ Written by ``python3 -m danpi.record`` from the run of
 
    ``signoff sim benches/records.toml convert_pos --corner fast --at cm=-0.1``
 
-on 2026-12-24 07:39 UTC (commit 72ad7c0 with changes not committed). The command exited with status 1, so the run failed and its figures may be incomplete.
+on 2026-12-25 01:45 UTC (commit ddc937e with changes not committed). The command exited with status 0.
 
 The command printed::
 
-   convert_pos fast cm=-0.1: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.705e-05, timestep = 1.25e-20: cause unrecorded., run simulation(s) aborted and 1 more; see build/records/common_mode_low_pos/spec/convert_pos/fast_cm_-0.1/run.log
-   Not a sign-off. Schematic of sg13g2_buf_1, danpi_clkgen; runs in build/records/common_mode_low_pos/spec
+   convert_pos fast cm=-0.1: cycles=256, vdd_v=1.32, vin_v=0.9, code=214, valid_count=1, error_pct=-0.1693, select_margin_ns=1.5084
+   Not a sign-off. Configured netlists; runs in build/records/common_mode_low_pos/spec
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - value
+   * - error_pct
+     - -0.1693
+   * - select_margin_ns
+     - 1.5084
    * - cycles
      - 256
    * - vdd_v
@@ -24,6 +28,6 @@ The command printed::
    * - vin_v
      - 0.9
    * - code
-     - -1
+     - 214
    * - valid_count
-     - 0
+     - 1

@@ -148,7 +148,7 @@ Rows that fail are listed in `signoff/pending` with their reasons. A0 over whole
 
 A 256-cycle conversion at the 5 ns step limit took 8.0 to 8.9 minutes a run in that CI run, where more runs than cores shared the machine, and 465 to 630 CPU seconds a run in `make sweep`, over the 6 minutes aimed at. make check used 191.0 CPU minutes, under the 200 aimed at. It took 41 minutes, over the 30 aimed at, because a sweep ran beside it at the lowest priority and the agree bench ran one of its conversions a second time after a stop. The model and agree benches run a stopped A0 run again at another step limit and a stopped conversion again at a 2.5 ns step limit (design notes, A0 run stalled in the comparator's latch, and Agree bench's conversion stopped in CI).
 
-Conversions at inputs other than those of the rows are run by `make sweep` and recorded in doc/records/sweep.rst: 256-cycle conversions at 15 inputs over full scale at every corner and 1024-cycle conversions at slow and fast. The sweep of commit b7e57ea was stopped before its reruns at tighter tolerance ended, so that record is not written yet: 44 of its 47 first runs ran through within 0.705 code of ideal, and the 3 that stopped (at tt) ran through with the input moved by 10 µV (signoff/pending, sweep-record). An earlier sweep found conversions at slow reading 4 codes high near mid-scale, because the input gates were too weak at mid supply; they are now 1.5 µm wide (design notes, Input gates off at mid supply at slow).
+Conversions at inputs other than those of the rows are run by `make sweep` and recorded in doc/records/sweep.rst: 256-cycle conversions at 15 inputs over full scale at every corner and 1024-cycle conversions at slow and fast. At the conversion decks' reltol of 5e-4 all 47 ran through, within 0.705 code of ideal (0.625 code at 256 cycles), at 6.4 to 8.3 CPU minutes a 256-cycle run. At the earlier reltol of 1e-3 three points at tt stopped with a time step too small in the middle of a comparator decision and ran through at ten times tighter tolerance and with the input moved by 10 µV, with the same codes (doc/records/sweep_reltol_1e-3.rst; design notes, Stops during the comparator's decision at reltol 1e-3). The other records of `make records` were made at 1e-3, except the conversion at +0.9 V, fast and the low input common mode, which stopped there and reads 214 at 5e-4. An earlier sweep found conversions at slow reading 4 codes high near mid-scale, because the input gates were too weak at mid supply; they are now 1.5 µm wide (design notes, Input gates off at mid supply at slow).
 
 ## Using the design
 

@@ -133,7 +133,7 @@ Each row is held by ``signoff run signoff/danpi.toml`` at the corners tt (1.2 V,
 
 .. characteristics: written by python3 -m danpi.results from a signoff run; do not edit by hand
 
-Figures from the CI run of commit 4e6a411 on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 2473 s on 8 cores, with a conversion sweep at the lowest priority sharing the machine) (SIGNOFF OPEN). Source is signoff's netlist column, or the model where the figure is the model's.
+Figures from the CI run of commit 8ca2499 on a clean clone with an empty HOME (bash .ci/run, 2026-12-25, make check 1664 s on 8 cores, nothing else running) (SIGNOFF OPEN). Source is signoff's netlist column, or the model where the figure is the model's.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +391,7 @@ The real-number model (``model/danpi_model.sv``) runs with the decimator's RTL i
 
 The comparator noise is an estimate. ngspice has no periodic noise analysis, so the input stage is held at its integrating point (clk high, the ramp nodes at the voltage where the latch takes over), its input-referred noise density is taken from ``.noise``, and the density is integrated through the boxcar window of the integration time, from the rate of a 1024-cycle conversion up. The latch's own noise is not included.
 
-The model bench printed these figures in the CI run of commit 4e6a411, with the comparator's matched ramp capacitors, the 1.5 µm input gates and the drawn clock generator in place. A0 over cycles is from a difference of about 1.6 mV between two channels over 110 cycles, and the model takes the lower of the two common modes.
+The model bench printed these figures in the CI run of commit 8ca2499, with the comparator's matched ramp capacitors, the 1.5 µm input gates and the drawn clock generator in place. A0 over cycles is from a difference of about 1.6 mV between two channels over 110 cycles, and the model takes the lower of the two common modes.
 
 .. list-table::
    :header-rows: 1
@@ -443,7 +443,7 @@ The model bench printed these figures in the CI run of commit 4e6a411, with the 
 
 The noise estimate is within its budget of 0.38 mV at every corner, and the 59 dB stretch goal is met at fast by 0.74 dB. Decisions at slow end up to 5.8 ns after the comparator's clock, which comes 3.42 ns after clk there (4.03 ns at ss and 85 C), so d can change about 9.3 ns after clk for a 30 µV input, and up to 11.6 ns after it with the 7.5 ns decision budget at ss and 85 C, the input delay that the decimator's constraints give d. The model's code error over the whole input range at typical is at most 1.03 codes (0.40 % of span) at 256 cycles and 2.0 codes (0.20 %) at 1024 cycles, at an input of exactly -VDDA (records/linearity.rst, CI run of commit 8b72e16, before the comparator change). Its gain at 1024 cycles is about 0.2 % low, from the leakage that A0 over cycles carries.
 
-Against the transistors at typical the model gave the same codes, 80 at -0.45 V and 223 at +0.9 V (agree bench, CI run of commit 4e6a411, where the -0.45 V conversion ran through at its second step limit).
+Against the transistors at typical the model gave the same codes, 80 at -0.45 V and 223 at +0.9 V (agree bench, CI run of commit 8ca2499, where both conversions ran through at the first step limit).
 
 Curves
 ------
@@ -459,4 +459,4 @@ The model's code error over the whole input range at 256 and 1024 cycles is reco
 Decimator
 ---------
 
-The decimator holds 40 flip-flops: a reset synchroniser, a length synchroniser, the captured length, a 10-bit cycle counter, a 10-bit ones counter, the 10-bit output register and valid. It samples d on the falling clock edge and changes rst_int and first on the rising edge. The kit's stock OpenROAD flow takes it to a routed layout with a 20 MHz clock and a 5 % derate (``make flow``). d is constrained to change up to 11.6 ns after the rising edge. In the CI run of commit 4e6a411 the worst setup slack was 13.26 ns at the slow Liberty corner and 13.23 ns at the fast one, the worst hold slack 0.35 ns and 0.12 ns, with no routing violation. The logic bench around the model (13 cases, both lengths, length changed mid-conversion and on the edges of cycle 0, rst_n asserted mid-conversion, conversions back to back, inputs beyond full scale) found no failure, and the reset test on the gate netlist found no unknown output (``make logic``).
+The decimator holds 40 flip-flops: a reset synchroniser, a length synchroniser, the captured length, a 10-bit cycle counter, a 10-bit ones counter, the 10-bit output register and valid. It samples d on the falling clock edge and changes rst_int and first on the rising edge. The kit's stock OpenROAD flow takes it to a routed layout with a 20 MHz clock and a 5 % derate (``make flow``). d is constrained to change up to 11.6 ns after the rising edge. In the CI run of commit 8ca2499 the worst setup slack was 13.26 ns at the slow Liberty corner and 13.23 ns at the fast one, the worst hold slack 0.35 ns and 0.12 ns, with no routing violation. The logic bench around the model (13 cases, both lengths, length changed mid-conversion and on the edges of cycle 0, rst_n asserted mid-conversion, conversions back to back, inputs beyond full scale) found no failure, and the reset test on the gate netlist found no unknown output (``make logic``).

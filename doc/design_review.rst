@@ -124,7 +124,7 @@ Findings
      - The comparator change was costed at the fast corner's integration time. At slow the first stage integrates for 2.82 ns of a 3.4 ns decision, so doubling its capacitance gives about 6.2 ns, and doubling gives 0.41 mV at fast, above 0.4 mV. The ramp nodes swing rail to rail, which costs about 0.7 µW, and d changes up to about 10 ns after clk at slow, past the decimator's 8 ns input constraint.
      - serious
      - Ramp capacitance sized for 0.38 mV at fast (about 2.3 times the integration time), slow decision at most 7.5 ns, modulator power at most 7 µW, and d's input delay raised to the ph1 delay plus the slow decision time with the flow run again.
-     - The model bench's noise estimate at every corner, the comparator bench's decision times and offset sigma on the extracted comparator, the power rows of both configurations, and the flow's slack at slow and fast with the new constraint. In the CI run of commit 4e6a411 the noise estimate is 0.275, 0.203 and 0.354 mV at tt, slow and fast, the decision at 30 µV takes 5.83 ns at slow, the offset sigma is at most 2.15 mV and the nominal offset -0.099 mV, the flow's worst setup slack is 13.2 ns with d's input delay at 11.6 ns, and the macro draws 7.02 µW at tt, just over the 7 µW budget (key ``modulator-power-budget``).
+     - The model bench's noise estimate at every corner, the comparator bench's decision times and offset sigma on the extracted comparator, the power rows of both configurations, and the flow's slack at slow and fast with the new constraint. In the CI run of commit 8ca2499 the noise estimate is 0.275, 0.203 and 0.354 mV at tt, slow and fast, the decision at 30 µV takes 5.83 ns at slow, the offset sigma is at most 2.15 mV and the nominal offset -0.099 mV, the flow's worst setup slack is 13.2 ns with d's input delay at 11.6 ns, and the macro draws 7.02 µW at tt, just over the 7 µW budget (key ``modulator-power-budget``).
    * - 23
      - Drawing the clock generator would make its slow edges later. The phase_delay row is met at slow with 0.10 ns to spare, the schematic estimates loads only on its outputs, drawing the integrator already moved ph1d from 2.65 to 3.64 ns, and slow at 85 C reads 3.40 ns. The gap cannot give the time back, because it is 1.20 ns at fast against 1 ns.
      - serious

@@ -61,7 +61,7 @@ While rst_n is low, rst_int is asserted and the integrator is reset in every pha
 ## Results
 
 <!-- results table: written by python3 -m danpi.results from a signoff run; do not edit by hand -->
-Figures from the CI run of commit 4e6a411 on a clean clone with an empty HOME (bash .ci/run, 2026-12-24, make check 2473 s on 8 cores, with a conversion sweep at the lowest priority sharing the machine). Verdicts of that run: danpi SIGNOFF OPEN, danpi_comparator SIGNOFF PASS, danpi_core SIGNOFF PASS, danpi_modulator SIGNOFF PASS. The netlist column is signoff's: layout (configured, in the models configuration) where the figure's run simulated every cell extracted from its layout, the kit's buffers from the kit's own, and schematic where any cell of the run was simulated from its schematic. A row with points at both ends of the temperature range gives each point.
+Figures from the CI run of commit 8ca2499 on a clean clone with an empty HOME (bash .ci/run, 2026-12-25, make check 1664 s on 8 cores, nothing else running). Verdicts of that run: danpi SIGNOFF OPEN, danpi_comparator SIGNOFF PASS, danpi_core SIGNOFF PASS, danpi_modulator SIGNOFF PASS. The netlist column is signoff's: layout (configured, in the models configuration) where the figure's run simulated every cell extracted from its layout, the kit's buffers from the kit's own, and schematic where any cell of the run was simulated from its schematic. A row with points at both ends of the temperature range gives each point.
 
 | configuration | row | limit | unit | tt | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -123,30 +123,30 @@ Minutes of each bench at each corner in that run, from the times of each run's d
 
 | configuration | bench | tt | slow | fast |
 |---|---|---|---|---|
-| danpi | agree | 19.3 |  |  |
-| danpi | clkgen | 1.1 | 1.0 | 0.8 |
-| danpi | comparator | 6.9 | 6.8 | 7.7 |
-| danpi | convert20_neg | 8.7 |  |  |
-| danpi | convert20_pos | 8.5 |  |  |
-| danpi | convert_neg | 8.5 | 8.9 | 8.1 |
-| danpi | convert_pos | 8.2 | 8.6 | 8.0 |
-| danpi | flow | 1.7 |  |  |
-| danpi | integrator | 5.5 | 5.8 | 5.4 |
+| danpi | agree | 11.4 |  |  |
+| danpi | clkgen | 0.9 | 0.8 | 0.8 |
+| danpi | comparator | 4.3 | 4.6 | 4.6 |
+| danpi | convert20_neg | 7.7 |  |  |
+| danpi | convert20_pos | 7.5 |  |  |
+| danpi | convert_neg | 7.8 | 8.1 | 7.4 |
+| danpi | convert_pos | 7.6 | 7.8 | 7.3 |
+| danpi | flow | 1.4 |  |  |
+| danpi | integrator | 3.8 | 4.3 | 4.0 |
 | danpi | logic | 0.0 |  |  |
-| danpi | model | 9.6 | 9.9 | 9.5 |
-| danpi | power | 4.4 |  |  |
-| danpi_comparator | comparator | 0.3 | 0.3 | 0.2 |
-| danpi_core | integrator | 0.5 | 0.5 | 0.5 |
-| danpi_modulator | power | 2.1 |  |  |
+| danpi | model | 7.7 | 8.0 | 7.8 |
+| danpi | power | 3.4 |  |  |
+| danpi_comparator | comparator | 0.1 | 0.1 | 0.1 |
+| danpi_core | integrator | 0.3 | 0.3 | 0.3 |
+| danpi_modulator | power | 1.4 |  |  |
 
-The bench runs add up to 167.3 minutes. make check used 191.0 CPU minutes in all, summed over every process it ran (builds, tests, layout checks, simulations and planted faults), as CI printed it.
+The bench runs add up to 131.7 minutes. make check used 153.4 CPU minutes in all, summed over every process it ran (builds, tests, layout checks, simulations and planted faults), as CI printed it.
 <!-- end of results table -->
 
 In signoff/danpi.toml the comparator, the integrator and the clock generator are extracted from their layouts in every run, and the kit's sg13g2_buf_1 cells between the decimator and the modulator take the kit's own layout, so no transistor figure of that configuration is simulated from a schematic (signoff's "configured"). Only the wiring between the clock generator and the core, and the core's ph1 route to the comparator, are estimated, in spice/danpi_modulator.spice; the macro's own extraction holds them drawn. The sndr row is the model's, with its parameters from the model bench's own block simulations at each corner, and the agreement rows compare the model with the two transistor conversions at typical.
 
-Rows that fail are listed in `signoff/pending` with their reasons. A0 over whole cycles misses 900 at the fast corner (switch leakage on the integrator nodes, after three recorded attempts), while the conversion rows hold there and the model gives 59.74 dB. The latest phase edge of the drawn clock generator misses 3 ns at slow (3.87 ns at -40 C, 4.51 ns at 85 C) and at tt and 85 C (3.08 ns), after three resized variants on the schematic; the gap holds at every corner and both temperatures. The 20 MHz rows and the 59 dB SNDR row are stretch rows and gate nothing, and all of them are met. The pending list also holds the macro's power against the plan's 7 µW budget (7.02 µW), conversions that stop with a time step too small at some inputs, the conversion sweep that has not finished, the integrator deck at a second tolerance, the conversion's CPU time, the CI time of that run, and the fine decimation mode and the top of the clock range, which are not built.
+Rows that fail are listed in `signoff/pending` with their reasons. A0 over whole cycles misses 900 at the fast corner (switch leakage on the integrator nodes, after three recorded attempts), while the conversion rows hold there and the model gives 59.74 dB. The latest phase edge of the drawn clock generator misses 3 ns at slow (3.87 ns at -40 C, 4.51 ns at 85 C) and at tt and 85 C (3.08 ns), after three resized variants on the schematic; the gap holds at every corner and both temperatures. The 20 MHz rows and the 59 dB SNDR row are stretch rows and gate nothing, and all of them are met. The pending list also holds the macro's power against the plan's 7 µW budget (7.02 µW), the integrator deck at a second tolerance, the conversion's CPU time, and the fine decimation mode and the top of the clock range, which are not built.
 
-A 256-cycle conversion at the 5 ns step limit took 8.0 to 8.9 minutes a run in that CI run, where more runs than cores shared the machine, and 465 to 630 CPU seconds a run in `make sweep`, over the 6 minutes aimed at. make check used 191.0 CPU minutes, under the 200 aimed at. It took 41 minutes, over the 30 aimed at, because a sweep ran beside it at the lowest priority and the agree bench ran one of its conversions a second time after a stop. The model and agree benches run a stopped A0 run again at another step limit and a stopped conversion again at a 2.5 ns step limit (design notes, A0 run stalled in the comparator's latch, and Agree bench's conversion stopped in CI).
+A 256-cycle conversion at reltol 5e-4 and the 5 ns step limit took 7.3 to 8.1 minutes a run in that CI run, where eight runs shared the eight cores, and 6.4 to 8.3 CPU minutes a run in `make sweep`, over the 6 minutes aimed at. make check used 153.4 CPU minutes, under the 200 aimed at, and took 28 minutes (1664 s), under the 30 aimed at. The model and agree benches run a stopped A0 run again at another step limit and a stopped conversion again at a 2.5 ns step limit (design notes, A0 run stalled in the comparator's latch, and Agree bench's conversion stopped in CI); in that run every A0 run and both conversions ran through at the first attempt.
 
 Conversions at inputs other than those of the rows are run by `make sweep` and recorded in doc/records/sweep.rst: 256-cycle conversions at 15 inputs over full scale at every corner and 1024-cycle conversions at slow and fast. At the conversion decks' reltol of 5e-4 all 47 ran through, within 0.705 code of ideal (0.625 code at 256 cycles), at 6.4 to 8.3 CPU minutes a 256-cycle run. At the earlier reltol of 1e-3 three points at tt stopped with a time step too small in the middle of a comparator decision and ran through at ten times tighter tolerance and with the input moved by 10 µV, with the same codes (doc/records/sweep_reltol_1e-3.rst; design notes, Stops during the comparator's decision at reltol 1e-3). The other records of `make records` were made at 1e-3, except the conversion at +0.9 V, fast and the low input common mode, which stopped there and reads 214 at 5e-4. An earlier sweep found conversions at slow reading 4 codes high near mid-scale, because the input gates were too weak at mid supply; they are now 1.5 µm wide (design notes, Input gates off at mid supply at slow).
 

@@ -2,16 +2,9 @@
 
 # The clock generator sits below the core on the core's own x origin, so its
 # phase and select outputs face the core's control pins across the channel.
+# The core's outline and the x of its control pins are read from its layout.
 set channel 2.0
-set core_south -79.0
-set core_north 73.6
-set core_west -9.2
-set core_east 159.0
-
-array set control_x {
-    selhi -8.6 sello -6.6 ph1 -4.6 sellob -2.6 ph2 -0.6 rst 1.4
-    ph1db 3.4 selhib 5.4 ph1d 7.4 joinb 16.05 join 19.55
-}
+set control_names {ph1 ph1d ph1db ph2 selhi selhib sello sellob join joinb rst}
 
 proc rect {layer x1 y1 x2 y2} {
     set xa [format %.3f [expr {min($x1, $x2)}]]
@@ -48,6 +41,17 @@ proc pinbox {name} {
 puts "danpi_modulator: reading the core and the clock generator"
 gds read danpi_core.gds
 gds read danpi_clkgen.gds
+
+# Read the core's outline and control pins, which sit on its south edge
+load danpi_core
+box values 0 0 0 0
+snap internal
+select top cell
+lassign [box values] core_west core_south core_east core_north
+foreach name $control_names {
+    set b [pinbox $name]
+    set control_x($name) [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}]
+}
 
 # Read the clock generator's outline and pins before placing it
 load danpi_clkgen
